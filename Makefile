@@ -1,0 +1,39 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build rtl gates sim test check clean
+
+all: build
+
+build: rtl gates
+
+rtl: build/rtl/sar_logic.vvp
+
+build/rtl/sar_logic.vvp: rtl/sar_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+gates: build/rtl/sar_logic_gates.spice
+
+build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scripts/gates_to_spice.py
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -s scripts/synth_sar_logic.ys
+	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_logic_gates.v $@
+
+sim: build
+	$(SIGNOFF) sim signoff/kolsar.toml adc_dc --corner typical
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
