@@ -18,6 +18,7 @@ gates: build/rtl/sar_logic_gates.spice
 
 build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scripts/gates_to_spice.py
 	mkdir -p build/rtl
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -s scripts/synth_sar_logic.ys
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_logic_gates.v $@
 

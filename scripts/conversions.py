@@ -36,11 +36,18 @@ def read_table(path):
     return columns
 
 
-def column(table, name):
+def optional_column(table, name):
     for key in (name, f"v({name})"):
         if key in table:
             return table[key]
-    raise MeasurementError(f"the waveform has no column {name}")
+    return None
+
+
+def column(table, name):
+    values = optional_column(table, name)
+    if values is None:
+        raise MeasurementError(f"the waveform has no column {name}")
+    return values
 
 
 def crossings(time, values, level, rising=True):
@@ -97,8 +104,8 @@ def conversions(table, vdd, read_delay=100e-9):
         vref = value_at(time, column(table, "vref_source"), instant)
         code = read_code(table, done + read_delay, vdd)
         item = {"sample_s": instant, "done_s": done, "vin": vin, "vref": vref, "code": code}
-        if "v(vcm)" in table:
-            item["vcm"] = value_at(time, table["v(vcm)"], instant)
+        if optional_column(table, "vcm") is not None:
+            item["vcm"] = value_at(time, column(table, "vcm"), instant)
         results.append(item)
     return results
 
@@ -123,7 +130,7 @@ def figures(table, vdd, expected=None, wake=False):
     for number, item in enumerate(results):
         printed[f"code_{number:02d}"] = item["code"]
         printed[f"ideal_{number:02d}"] = ideal_code(item["vin"], item["vref"])
-    if "v(vcm)" in table:
+    if optional_column(table, "vcm") is not None:
         printed["vcm_sample_min_v"] = min(item["vcm"] for item in results)
         printed["vcm_sample_max_v"] = max(item["vcm"] for item in results)
     if wake:
@@ -133,8 +140,8 @@ def figures(table, vdd, expected=None, wake=False):
             raise MeasurementError("en never rises")
         printed["wake_us"] = max((item["done_s"] - max(w for w in wakes if w < item["done_s"])) * 1e6
                                  for item in results)
-        if "v(vcm)" in table:
-            printed["vcm_wake_max_v"] = max(value_at(time, table["v(vcm)"], instant) for instant in wakes)
+        if optional_column(table, "vcm") is not None:
+            printed["vcm_wake_max_v"] = max(value_at(time, column(table, "vcm"), instant) for instant in wakes)
     return printed
 
 

@@ -1,0 +1,68 @@
+.subckt cdac top top_lsb ref bm3 bm2 bm1 bm0 bs bl3 bl2 bl1 bl0 vss
+* MSB ARRAY
+xm3a top bm3 cap_cmim w=5.5u l=5.5u
+xm3b top bm3 cap_cmim w=5.5u l=5.5u
+xm3c top bm3 cap_cmim w=5.5u l=5.5u
+xm3d top bm3 cap_cmim w=5.5u l=5.5u
+xm3e top bm3 cap_cmim w=5.5u l=5.5u
+xm3f top bm3 cap_cmim w=5.5u l=5.5u
+xm3g top bm3 cap_cmim w=5.5u l=5.5u
+xm3h top bm3 cap_cmim w=5.5u l=5.5u
+xm2a top bm2 cap_cmim w=5.5u l=5.5u
+xm2b top bm2 cap_cmim w=5.5u l=5.5u
+xm2c top bm2 cap_cmim w=5.5u l=5.5u
+xm2d top bm2 cap_cmim w=5.5u l=5.5u
+xm1a top bm1 cap_cmim w=5.5u l=5.5u
+xm1b top bm1 cap_cmim w=5.5u l=5.5u
+xm0a top bm0 cap_cmim w=5.5u l=5.5u
+xsample top bs cap_cmim w=5.5u l=5.5u
+
+* LSB ARRAY
+xl3a top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3b top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3c top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3d top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3e top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3f top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3g top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl3h top_lsb bl3 cap_cmim w=5.5u l=5.5u
+xl2a top_lsb bl2 cap_cmim w=5.5u l=5.5u
+xl2b top_lsb bl2 cap_cmim w=5.5u l=5.5u
+xl2c top_lsb bl2 cap_cmim w=5.5u l=5.5u
+xl2d top_lsb bl2 cap_cmim w=5.5u l=5.5u
+xl1a top_lsb bl1 cap_cmim w=5.5u l=5.5u
+xl1b top_lsb bl1 cap_cmim w=5.5u l=5.5u
+xl0a top_lsb bl0 cap_cmim w=5.5u l=5.5u
+xterm top_lsb vss cap_cmim w=5.5u l=5.5u
+
+* BRIDGE
+* Cb = (16 Cu + Cp)/15 with Cu = 46.26 fF and Cp = 10.2 fF estimated on top_lsb
+* (10 fF of wire and 0.2 fF of reset NMOS junction), so Cb = 50.0 fF.
+* Its bottom plate faces top, where parasitics only attenuate the residue.
+xbridge top_lsb top cap_cmim w=5.72u l=5.72u
+
+* REFERENCE
+* Cr = 16 Cu + 15/16 Cb = 786.9 fF, which is 17 units. Top and ref carry the same wire estimate.
+xr01 ref vss cap_cmim w=5.5u l=5.5u
+xr02 ref vss cap_cmim w=5.5u l=5.5u
+xr03 ref vss cap_cmim w=5.5u l=5.5u
+xr04 ref vss cap_cmim w=5.5u l=5.5u
+xr05 ref vss cap_cmim w=5.5u l=5.5u
+xr06 ref vss cap_cmim w=5.5u l=5.5u
+xr07 ref vss cap_cmim w=5.5u l=5.5u
+xr08 ref vss cap_cmim w=5.5u l=5.5u
+xr09 ref vss cap_cmim w=5.5u l=5.5u
+xr10 ref vss cap_cmim w=5.5u l=5.5u
+xr11 ref vss cap_cmim w=5.5u l=5.5u
+xr12 ref vss cap_cmim w=5.5u l=5.5u
+xr13 ref vss cap_cmim w=5.5u l=5.5u
+xr14 ref vss cap_cmim w=5.5u l=5.5u
+xr15 ref vss cap_cmim w=5.5u l=5.5u
+xr16 ref vss cap_cmim w=5.5u l=5.5u
+xr17 ref vss cap_cmim w=5.5u l=5.5u
+
+* WIRE ESTIMATES
+xwire_top top vss cparasitic c=20f
+xwire_ref ref vss cparasitic c=20f
+xwire_lsb top_lsb vss cparasitic c=10f
+.ends
