@@ -53,7 +53,9 @@ xdinvn down_b down vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p 
 * pass gate at l=0.26u for mid-rail conduction in ss at -40 C, about 15 kOhm worst
 xpassn vs pass_n bp vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xpassp vs pass_p bp vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* drivers sized for the 8 Cu plate
-xup bp up_b vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xdown bp down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* The drivers hold the plates against the comparator's kickback, which lands on top through
+* them but on ref straight through Cr. At 1u and 0.5u the 8 Cu plate lagged enough to leave
+* 2 mV of differential kick on top and cost 1 LSB.
+xup bp up_b vref vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdown bp down vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends
