@@ -1,4 +1,4 @@
-.subckt cdac top top_lsb ref bm3 bm2 bm1 bm0 bs bl3 bl2 bl1 bl0 vss
+.subckt cdac top top_lsb ref bm3 bm2 bm1 bm0 bs bl3 bl2 bl1 bl0 br vss
 * MSB ARRAY
 xm3a top bm3 cap_cmim w=5.5u l=5.5u
 xm3b top bm3 cap_cmim w=5.5u l=5.5u
@@ -43,23 +43,23 @@ xbridge top_lsb top cap_cmim w=5.72u l=5.72u
 
 * REFERENCE
 * Cr = 16 Cu + 15/16 Cb = 786.9 fF, which is 17 units. Top and ref carry the same wire estimate.
-xr01 ref vss cap_cmim w=5.5u l=5.5u
-xr02 ref vss cap_cmim w=5.5u l=5.5u
-xr03 ref vss cap_cmim w=5.5u l=5.5u
-xr04 ref vss cap_cmim w=5.5u l=5.5u
-xr05 ref vss cap_cmim w=5.5u l=5.5u
-xr06 ref vss cap_cmim w=5.5u l=5.5u
-xr07 ref vss cap_cmim w=5.5u l=5.5u
-xr08 ref vss cap_cmim w=5.5u l=5.5u
-xr09 ref vss cap_cmim w=5.5u l=5.5u
-xr10 ref vss cap_cmim w=5.5u l=5.5u
-xr11 ref vss cap_cmim w=5.5u l=5.5u
-xr12 ref vss cap_cmim w=5.5u l=5.5u
-xr13 ref vss cap_cmim w=5.5u l=5.5u
-xr14 ref vss cap_cmim w=5.5u l=5.5u
-xr15 ref vss cap_cmim w=5.5u l=5.5u
-xr16 ref vss cap_cmim w=5.5u l=5.5u
-xr17 ref vss cap_cmim w=5.5u l=5.5u
+xr01 ref br cap_cmim w=5.5u l=5.5u
+xr02 ref br cap_cmim w=5.5u l=5.5u
+xr03 ref br cap_cmim w=5.5u l=5.5u
+xr04 ref br cap_cmim w=5.5u l=5.5u
+xr05 ref br cap_cmim w=5.5u l=5.5u
+xr06 ref br cap_cmim w=5.5u l=5.5u
+xr07 ref br cap_cmim w=5.5u l=5.5u
+xr08 ref br cap_cmim w=5.5u l=5.5u
+xr09 ref br cap_cmim w=5.5u l=5.5u
+xr10 ref br cap_cmim w=5.5u l=5.5u
+xr11 ref br cap_cmim w=5.5u l=5.5u
+xr12 ref br cap_cmim w=5.5u l=5.5u
+xr13 ref br cap_cmim w=5.5u l=5.5u
+xr14 ref br cap_cmim w=5.5u l=5.5u
+xr15 ref br cap_cmim w=5.5u l=5.5u
+xr16 ref br cap_cmim w=5.5u l=5.5u
+xr17 ref br cap_cmim w=5.5u l=5.5u
 
 * WIRE ESTIMATES
 xwire_top top vss cparasitic c=20f

@@ -1,5 +1,5 @@
 .subckt dac vs vref vcm sample rst d7 d6 d5 d4 d3 d2 d1 d0 top ref vdd vss
-xarray top top_lsb ref bm3 bm2 bm1 bm0 bs bl3 bl2 bl1 bl0 vss cdac
+xarray top top_lsb ref bm3 bm2 bm1 bm0 bs bl3 bl2 bl1 bl0 ref_plate vss cdac
 
 * MSB SWITCHES
 xsw7 bm3 vs vref sample d7 vdd vss dac_switch
@@ -14,6 +14,14 @@ xsw3 bl3 vss vref sample d3 vdd vss dac_switch
 xsw2 bl2 vss vref sample d2 vdd vss dac_switch
 xsw1 bl1 vss vref sample d1 vdd vss dac_switch
 xsw0 bl0 vss vref sample d0 vdd vss dac_switch
+
+* REFERENCE PLATE
+* Cr's bottom plate is held at vss through copies of the plate drivers rather than tied to vss.
+* ref then takes the comparator's kickback through the same kind of impedance as top, whose
+* plates sit behind their drivers. Three drivers for 17 units match top's charge-weighted lag.
+xref_plate1 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xref_plate2 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xref_plate3 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * RESET
 xreset top ref top_lsb vcm rst vdd vss top_switch

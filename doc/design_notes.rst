@@ -36,4 +36,16 @@ The first gate-level netlist fed the en synchroniser from a sg13g2_tiehi cell. F
 Comparator kickback through the DAC drivers
 -------------------------------------------
 
-The first converter run at typical gave every one of the 16 codes one LSB low but code 19. The residues at the comparator were right, and the comparator decided -1.9 mV as a 1. At the clock edge the comparator's tails kick both inputs by about 8 mV in common mode. ref takes this straight into Cr, while top takes it through the bottom plates, whose drivers (a 1 um PMOS and a 0.5 um NMOS) let the 8 Cu plate follow for a nanosecond or two. For that time top moved about 2 mV more than ref, right while the first stage integrated. The drivers are now 4 um and 2 um. The differential kick 1 ns after the edge fell to 0.1 to 0.5 mV at typical and below 0.1 mV at slow_cold, in runs of a single conversion of a 2.5 LSB input. A replica of the drivers on the bottom plate of Cr gave a similar result and remains an option for the drawn array.
+The first converter run at typical gave every one of the 16 codes one LSB low but code 19. The residues at the comparator were right, and the comparator decided -1.9 mV as a 1. At the clock edge the comparator's tails kick both inputs by about 8 mV in common mode. ref took this straight into Cr, which was tied to vss, while top takes it through the bottom plates, whose drivers (a 1 um PMOS and a 0.5 um NMOS) let the 8 Cu plate follow for a nanosecond or two. For that time top moved about 2 mV more than ref, right while the first stage integrated.
+
+The drivers were made 4 um and 2 um first. That brought the differential kick 1 ns after the edge to 0.1 to 0.5 mV at typical, in a run of a single conversion of a 2.5 LSB input, and the 16 codes at typical and slow_cold came out right. At fast_hot the comparator decides within about half a nanosecond, and the codes from 102 up were still one low, with 1.1 mV of differential kick 0.3 ns after the edge on a 102.5 LSB input. An 8 um PMOS driver changed little. Cr's bottom plate now sits on its own node, held at vss by three NMOS devices the size of a plate's NMOS driver, so ref sees the kick through the same kind of impedance as top. The differential kick at fast_hot fell to 0.2 mV, and that conversion came out right.
+
+Gate-level power run stops at a clock edge
+------------------------------------------
+
+adc_power runs the core with the logic as the kit's standard cells from the synthesised netlist. Every run so far stopped with a time step too small, always within a nanosecond of a clock edge, between 8.5 us and 26.5 us, naming the node clk or vref. These were tried at typical, each in one run: the configured gear method with reltol=1e-4, trap, rshunt=1e12 and 1e9 with gmin=1e-10, reltol=1e-3, a 1 ns and a 10 ns maximum step, tighter abstol and chgtol, a looser trtol, KLU, a 20 fF wire on clk with and without a clock buffer cell, and the kit's buffers on every logic output. The same core with the co-simulated logic runs to the end at every corner, and the gate-level logic alone ran once with a stand-in comparator. The cause is not found, so power_typical is open.
+
+High inputs one code low at fast_hot
+------------------------------------
+
+With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width, and then as stacks of two, were each tried in one run and left the codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.

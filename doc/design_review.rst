@@ -36,6 +36,26 @@ The plan was reviewed before any circuit was drawn. The reviewers had the specif
      - vcm_gen pulls vcm to vss while en is low, so every wake starts from the long-sleep level whatever the simulated sleep was. The fast-start leg brings vcm within 10 mV of vref/2 by the first sampling instant at every corner.
      - adc_wake converts codes 19, 136 and 253, each as the first conversion after a sleep, at every corner, and prints vcm at each wake and at each sampling instant.
 
+Later change
+------------
+
+Simulation of the whole converter found one fault that the review did not, and the fix changed the DAC core's netlist. cdac has a port br for the bottom plate of Cr, which dac holds at vss through three NMOS devices the size of a plate driver, and the plate drivers of dac_switch are 4 um (PMOS) and 2 um (NMOS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator's kickback reached top through the plate drivers but ref straight through Cr. At the clock edge top moved up to 2 mV more than ref, and a residue of -0.5 LSB was decided as a 1, so most of the 16 inputs came out one code low at typical, and the codes from 102 up at fast_hot after the drivers were enlarged.
+     - high
+     - Larger plate drivers, and Cr's bottom plate held through copies of the plate drivers so that ref lags as top does.
+     - adc_dc at every corner (dc_codes row), adc_wake.
+
+This change was simulated but has not had an independent review.
+
 Cases that held
 ---------------
 

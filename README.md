@@ -19,7 +19,7 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 |---|---|---|
 | sample_switch | circuits/sample_switch.spice | Transmission gate from vin to the bottom-plate bus vs |
 | dac_switch | circuits/dac_switch.spice | Drives one bottom plate to vs, vref or vss |
-| cdac | circuits/cdac.spice | Split capacitor array, bridge Cb and reference capacitor Cr |
+| cdac | circuits/cdac.spice | Split capacitor array, bridge Cb and reference capacitor Cr, whose bottom plate br is held by copies of the plate drivers |
 | top_switch | circuits/top_switch.spice | Resets top and ref to vcm and top_lsb to vss |
 | dac | circuits/dac.spice | cdac, nine dac_switch and top_switch |
 | vcm_gen | circuits/vcm_gen.spice | rhigh divider at vref/2 with 10 pF of MOS decoupling and a fast-start leg |
@@ -38,6 +38,8 @@ RESULTS_TABLE
 The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
 
 ## Notes
+
+The comparator's offset is reported before any trim and is not bound. Its noise is an estimate from a .noise run of each input pair held at the operating point of its integration phase, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 No feedback amplifier or self-biased block is present. The comparator is dynamic, vcm_gen is a switched resistor divider and every switch is driven from the logic, so no stability or start-up row applies.
 
