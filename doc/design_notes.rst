@@ -43,9 +43,9 @@ The drivers were made 4 um and 2 um first. That brought the differential kick 1 
 Gate-level power run stops at a clock edge
 ------------------------------------------
 
-adc_power runs the core with the logic as the kit's standard cells from the synthesised netlist. Every run so far stopped with a time step too small, always within a nanosecond of a clock edge, between 8.5 us and 26.5 us, naming the node clk or vref. These were tried at typical, each in one run: the configured gear method with reltol=1e-4, trap, rshunt=1e12 and 1e9 with gmin=1e-10, reltol=1e-3, a 1 ns and a 10 ns maximum step, tighter abstol and chgtol, a looser trtol, KLU, a 20 fF wire on clk with and without a clock buffer cell, and the kit's buffers on every logic output. The same core with the co-simulated logic runs to the end at every corner, and the gate-level logic alone ran once with a stand-in comparator. The cause is not found, so power_typical is open.
+adc_power runs the core with the logic as the kit's standard cells from the synthesised netlist. Every run so far stopped with a time step too small, always within a nanosecond of a clock edge, between 4.5 us and 28.5 us, naming the node clk or vref. These were tried at typical, each in one run: the configured gear method with reltol=1e-4, trap, maxord=1, rshunt=1e12, rshunt=1e9 with gmin=1e-10, reltol=1e-3, a 1 ns and a 10 ns maximum step, tighter abstol and chgtol, trtol of 20 and of 1, KLU, uic, 1 pF on the clk and vref pins, a 20 fF wire on clk with and without a clock buffer cell, and the kit's buffers on every logic output. trtol=1, which ngspice sets by itself when XSPICE devices are present, got furthest. The same core with the co-simulated logic runs to the end at every corner, and the gate-level logic alone ran once with a stand-in comparator. The cause is not found, so power_typical is open.
 
 High inputs one code low at fast_hot
 ------------------------------------
 
-With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width, and then as stacks of two, were each tried in one run and left the codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.
+With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.

@@ -29,7 +29,22 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/kolsar.toml` in a clean clone at the commit "Hold the reference plate through copies of the plate drivers" (CI run of 2026-12-24). Every figure is from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built yet.
+
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| 16 DC inputs, worst code error (adc_dc) | at most 1 LSB | 0 | 0 | 1 | schematic |
+| First conversion after sleep, codes 19, 136, 253 (adc_wake) | at most 1 LSB | 0 | 0 | 1 | schematic |
+| Quarter-LSB decision time, DAC core with comparator (dac_decide) | at most 10 ns | | 1.67 ns | | schematic (the DAC is not drawn yet) |
+| Sleep current of the analog blocks (adc_sleep) | at most 1 uA | | | 0.176 uA | schematic |
+| Total power at 100 kS/s (adc_power) | at most 5 uW | not measured | | | the gate-level run stops early |
+| Comparator offset, sigma of 30 samples (cmp_offset) | reported | 7.9 mV | 8.2 mV at worst over the corners | | schematic |
+| Comparator noise, estimate from .noise (cmp_noise) | reported | 307 uV | 215 to 406 uV over the corners | | schematic |
+| DNL, INL and SNDR | 0.5 LSB, 1 LSB, 46 dB | not measured | | | the model is not built yet |
+
+At fast_hot the inputs at codes 186 and above, and code 253 after a wake, come out one code low. The row holds, but the plan's budget of 0.5 LSB does not, and the cause is open (doc/design_notes.rst). The same runs print the figures the design review asked for. top_lsb stays within -0.114 and 0.825 V at every corner, where the negative extreme is a dip of a few nanoseconds while a plate floats between its drivers (held levels stay within -0.03 and 0.87 V in dac_transfer). vcm sits between 0.492 and 0.496 V at every sampling instant, at most 5.3 uV at each wake, and the first done comes 17.5 us after en rises.
+
+Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
 ## Use
 
@@ -43,4 +58,6 @@ The comparator's offset is reported before any trim and is not bound. Its noise 
 
 No feedback amplifier or self-biased block is present. The comparator is dynamic, vcm_gen is a switched resistor divider and every switch is driven from the logic, so no stability or start-up row applies.
 
-CI_TIMES
+## CI
+
+`.ci/run` installs Debian's python3-venv and make, makes a virtual environment with the packages of requirements.txt, and runs `make check`. Its last run in a clean clone with an empty HOME took 12 min 50 s of wall time on 8 cores. The three longest simulations were adc_dc at slow_cold (759 s), at typical (697 s) and at fast_hot (687 s), each on one thread.
