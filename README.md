@@ -42,7 +42,7 @@ All figures below come from one `signoff run signoff/kolsar.toml` in a clean clo
 | Comparator noise, estimate from .noise (cmp_noise) | reported | 307 uV | 215 to 406 uV over the corners | | schematic |
 | DNL, INL and SNDR | 0.5 LSB, 1 LSB, 46 dB | not measured | | | the model is not built yet |
 
-At fast_hot the inputs at codes 186 and above, and code 253 after a wake, come out one code low. The row holds, but the plan's budget of 0.5 LSB does not, and the cause is open (doc/design_notes.rst). The same runs print the figures the design review asked for. top_lsb stays within -0.114 and 0.825 V at every corner, where the negative extreme is a dip of a few nanoseconds while a plate floats between its drivers (held levels stay within -0.03 and 0.87 V in dac_transfer). vcm sits between 0.492 and 0.496 V at every sampling instant, at most 5.3 uV at each wake, and the first done comes 17.5 us after en rises.
+At fast_hot the inputs at codes 186 and above, and code 253 after a wake, come out one code low. The row holds, but the plan's budget of 0.5 LSB does not, and the cause is open (see the design notes). The same runs print the figures the design review asked for. top_lsb stays within -0.114 and 0.825 V at every corner, where the negative extreme is a dip of a few nanoseconds while a plate floats between its drivers (held levels stay within -0.03 and 0.87 V in dac_transfer). vcm sits between 0.492 and 0.496 V at every sampling instant, at most 5.3 uV at each wake, and the first done comes 17.5 us after en rises.
 
 Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
