@@ -94,6 +94,7 @@ def conversions(table, vdd, read_delay=100e-9):
     time = column(table, "time")
     samples = crossings(time, column(table, "rst"), 0.5 * vdd, rising=False)
     dones = crossings(time, column(table, "done"), 0.5 * vdd, rising=True)
+    vcm = optional_column(table, "vcm")
     results = []
     for done in dones:
         before = [instant for instant in samples if instant < done]
@@ -104,8 +105,8 @@ def conversions(table, vdd, read_delay=100e-9):
         vref = value_at(time, column(table, "vref_source"), instant)
         code = read_code(table, done + read_delay, vdd)
         item = {"sample_s": instant, "done_s": done, "vin": vin, "vref": vref, "code": code}
-        if optional_column(table, "vcm") is not None:
-            item["vcm"] = value_at(time, column(table, "vcm"), instant)
+        if vcm is not None:
+            item["vcm"] = value_at(time, vcm, instant)
         results.append(item)
     return results
 
@@ -130,7 +131,8 @@ def figures(table, vdd, expected=None, wake=False):
     for number, item in enumerate(results):
         printed[f"code_{number:02d}"] = item["code"]
         printed[f"ideal_{number:02d}"] = ideal_code(item["vin"], item["vref"])
-    if optional_column(table, "vcm") is not None:
+    vcm = optional_column(table, "vcm")
+    if vcm is not None:
         printed["vcm_sample_min_v"] = min(item["vcm"] for item in results)
         printed["vcm_sample_max_v"] = max(item["vcm"] for item in results)
     if wake:
@@ -140,8 +142,8 @@ def figures(table, vdd, expected=None, wake=False):
             raise MeasurementError("en never rises")
         printed["wake_us"] = max((item["done_s"] - max(w for w in wakes if w < item["done_s"])) * 1e6
                                  for item in results)
-        if optional_column(table, "vcm") is not None:
-            printed["vcm_wake_max_v"] = max(value_at(time, column(table, "vcm"), instant) for instant in wakes)
+        if vcm is not None:
+            printed["vcm_wake_max_v"] = max(value_at(time, vcm, instant) for instant in wakes)
     return printed
 
 

@@ -1,8 +1,9 @@
 import sys
 from pathlib import Path
 
-# First sampling instant for en rising at 2 us: two synchroniser edges, then eight cycles of tracking
-FIRST_SAMPLE = 11e-6
+# From en rising to the first sampling instant: two synchroniser edges, then eight cycles of tracking
+SAMPLE_DELAY = 9e-6
+WAKE = 2e-6
 
 # Centres of the 16 test codes, (code + 0.5) * vref / 256
 CODES = [2, 19, 35, 52, 69, 86, 102, 119, 136, 153, 169, 186, 203, 220, 236, 253]
@@ -57,7 +58,7 @@ def input_steps(codes, first_change, period):
     return "pwl(" + " ".join(points) + ")"
 
 
-def control(table, stop, extra=""):
+def control(table, stop):
     return f"""
 .tran 5n {stop:.9g}
 .control
@@ -69,13 +70,13 @@ set wr_vecnames
 wrdata {table} v(rst) v(done) v(en) v(vin_source) v(vref_source) vcm {" ".join(f"v(dout{bit})" for bit in range(8))}
 meas tran top_lsb_min_v min v(xcore.xdac.top_lsb)
 meas tran top_lsb_max_v max v(xcore.xdac.top_lsb)
-print top_lsb_min_v top_lsb_max_v{extra}
+print top_lsb_min_v top_lsb_max_v
 .endc
 .end
 """
 
 
-def adc_dc(first_sample, period=10e-6, wake=2e-6):
+def adc_dc(first_sample, period=10e-6, wake=WAKE):
     deck = "KOLSAR adc_dc: 16 DC inputs at code centres, transistors with co-simulated logic\n" + HEADER + COMMON
     deck += f"ven en_source 0 pwl(0 0 {wake:.9g} 0 {wake + 2e-9:.9g} {{vdd}})\n"
     deck += f"vin vin_source 0 {input_steps(CODES, first_sample + 3e-6, period)}\n"
@@ -83,9 +84,9 @@ def adc_dc(first_sample, period=10e-6, wake=2e-6):
     return deck + control("adc_dc.txt", stop)
 
 
-def adc_wake(first_sample, sleep=4e-6, awake=None):
+def adc_wake(sleep=4e-6):
     codes = [19, 136, 253]
-    awake = awake or first_sample + 9.5e-6
+    awake = SAMPLE_DELAY + 9.5e-6
     deck = "KOLSAR adc_wake: first conversion after each of three sleeps, transistors with co-simulated logic\n" + HEADER + COMMON
     enable, inputs = ["0 0"], [f"0 {level(codes[0])}"]
     start = sleep
@@ -100,7 +101,7 @@ def adc_wake(first_sample, sleep=4e-6, awake=None):
     return deck + control("adc_wake.txt", start)
 
 
-def adc_power(first_sample, code=86, wake=2e-6):
+def adc_power(first_sample, code=86, wake=WAKE):
     deck = ("KOLSAR adc_power: one settling and two measured conversions at 100 kS/s, logic as kit standard cells\n"
             + HEADER.replace("$ROOT/benches/sar_logic_cosim.spice", "$ROOT/build/rtl/sar_logic_gates.spice")
             + COMMON.replace("sar_logic_cosim", "sar_logic_gates"))
@@ -132,9 +133,9 @@ print power_uw vdd_uw vref_uw clk_uw
 
 def main(arguments):
     folder = Path(arguments[1]) if len(arguments) > 1 else Path("benches")
-    (folder / "adc_dc.sp").write_text(adc_dc(FIRST_SAMPLE))
-    (folder / "adc_wake.sp").write_text(adc_wake(FIRST_SAMPLE - 2e-6))
-    (folder / "adc_power.sp").write_text(adc_power(FIRST_SAMPLE))
+    (folder / "adc_dc.sp").write_text(adc_dc(WAKE + SAMPLE_DELAY))
+    (folder / "adc_wake.sp").write_text(adc_wake())
+    (folder / "adc_power.sp").write_text(adc_power(WAKE + SAMPLE_DELAY))
     return 0
 
 

@@ -60,4 +60,4 @@ No feedback amplifier or self-biased block is present. The comparator is dynamic
 
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, makes a virtual environment with the packages of requirements.txt, and runs `make check`. Its last run in a clean clone with an empty HOME took 12 min 50 s of wall time on 8 cores. The three longest simulations were adc_dc at slow_cold (759 s), at typical (697 s) and at fast_hot (687 s), each on one thread.
+`.ci/run` installs Debian's python3-venv and make, makes a virtual environment with the packages of requirements.txt, and runs `make check`. Its runs in a clean clone with an empty HOME took 10 min 54 s and 12 min 50 s of wall time on 8 cores. The three longest simulations were adc_dc at slow_cold (759 s), at typical (697 s) and at fast_hot (687 s), each on one thread.
