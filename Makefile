@@ -28,6 +28,10 @@ sim: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+.PHONY: rules
+rules: build/layout/dac.gds
+	$(PYTHON) scripts/layout_rules.py $< --top dac
+
 check: build test
 	status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
