@@ -2,11 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl gates sim test check clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all build rtl gates layout sim test rules check clean
 
 all: build
 
-build: rtl gates
+build: rtl gates layout
 
 rtl: build/rtl/sar_logic.vvp
 
@@ -28,11 +30,15 @@ sim: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: rules
+layout: build/layout/dac.gds
+
+build/layout/dac.gds: layout/dac.py
+	$(PYTHON_EXE) layout/dac.py $@
+
 rules: build/layout/dac.gds
 	$(PYTHON) scripts/layout_rules.py $< --top dac
 
-check: build test
+check: build test rules
 	status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \

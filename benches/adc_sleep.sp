@@ -1,5 +1,4 @@
 KOLSAR adc_sleep: analog blocks asleep, current from vdd and vref
-.include $ROOT/circuits/dac.spice
 .include $ROOT/circuits/kolsar_core.spice
 
 * SUPPLIES

@@ -1,5 +1,4 @@
 KOLSAR dac_decide: quarter-LSB residues decided by the comparator on the DAC core
-.include $ROOT/circuits/dac.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 DAC core transfer at fixed trial codes
-.include $ROOT/circuits/dac.spice
 
 * DEVICE UNDER TEST
 xsampler vin vs sample vdd 0 sample_switch

@@ -36,10 +36,12 @@ xl0a top_lsb bl0 cap_cmim w=5.5u l=5.5u
 xterm top_lsb vss cap_cmim w=5.5u l=5.5u
 
 * BRIDGE
-* Cb = (16 Cu + Cp)/15 with Cu = 46.26 fF and Cp = 10.2 fF estimated on top_lsb
-* (10 fF of wire and 0.2 fF of reset NMOS junction), so Cb = 50.0 fF.
-* Its bottom plate faces top, where parasitics only attenuate the residue.
-xbridge top_lsb top cap_cmim w=5.72u l=5.72u
+* Cb = (16 Cu + Cp)/15 less the wiring from top_lsb to top (scripts/bridge_size.py on the
+* extracted core): Cp = 37.2 fF and 3.5 fF of wiring to top give 48.3 fF, a 5.62 um square.
+* Cp does not follow the MIM corners, so the bridge error moves by 0.06 LSB from wcs to bcs.
+* One side is 10 nm short to centre it. The bottom plate faces top, where parasitics only
+* attenuate the residue.
+xbridge top_lsb top cap_cmim w=5.62u l=5.61u
 
 * REFERENCE
 * Cr = 16 Cu + 15/16 Cb = 786.9 fF, which is 17 units. Top and ref carry the same wire estimate.
@@ -61,8 +63,4 @@ xr15 ref br cap_cmim w=5.5u l=5.5u
 xr16 ref br cap_cmim w=5.5u l=5.5u
 xr17 ref br cap_cmim w=5.5u l=5.5u
 
-* WIRE ESTIMATES
-xwire_top top vss cparasitic c=20f
-xwire_ref ref vss cparasitic c=20f
-xwire_lsb top_lsb vss cparasitic c=10f
 .ends

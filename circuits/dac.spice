@@ -26,5 +26,4 @@ xref_plate3 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.5
 * RESET
 xreset top ref top_lsb vcm rst vdd vss top_switch
 
-xwire_vs vs vss cparasitic c=30f
 .ends
