@@ -35,6 +35,9 @@ layout: build/layout/dac.gds
 build/layout/dac.gds: layout/dac.py
 	$(PYTHON_EXE) layout/dac.py $@
 
+doc/dac_layout.png: build/layout/dac.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 rules: build/layout/dac.gds
 	$(PYTHON) scripts/layout_rules.py $< --top dac
 
