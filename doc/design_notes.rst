@@ -49,3 +49,10 @@ High inputs one code low at fast_hot
 ------------------------------------
 
 With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.
+
+Bridge weight on the first extraction
+-------------------------------------
+
+The first drawing of the core brought the three top-plate nets down to top_switch on neighbouring topmetal2 lines 5 um apart, with top between top_lsb and ref. dac_bridge on its extraction read the LSB array 2.1 LSB heavy at typical. The extraction held 9.7 fF from top_lsb to top, most of it along those lines, and that wiring sits in parallel with the bridge, 20% of it. Putting ref between them moved the error to -2.6 LSB, because 8.7 fF from top_lsb to ref then moved ref with the LSB code. The lines are now 12 um apart in the order top_lsb, top, ref, and top_lsb's track in top_switch sits five tracks from ref's. The extraction then holds 3.5 fF to top, 0.08 fF to ref and 37.2 fF of other wiring on top_lsb (Cp). scripts/bridge_size.py takes these from the extracted netlist and gives a bridge of 48.3 fF. Since Cp does not follow the MIM corners, the error moves by 0.06 LSB between the wcs and bcs caps, and one side of the bridge is 10 nm short of the square to centre it.
+
+The first dac_bridge deck also misled twice. It reset the array with LSB plates high, so top_lsb fell below vss and its reset NMOS conducted, and it scaled the LSB from a large code, where the comparator's input capacitance differs. It now resets at code 16 with the LSB plates low and compares codes 0, 15 and 16 within 16 LSB of vcm. The schematic then reads the bridge error that the capacitor values predict (-0.31 LSB for a bridge sized for 37 fF of Cp on a schematic that has none).
