@@ -374,6 +374,8 @@ def capacitor_array(sheet, x0, y0):
 
 # CORE
 BITS = ["d7", "d6", "d5", "d4", "cs", "d3", "d2", "d1", "d0"]
+SWITCH_ROWS = [["top_switch", "d7", "d6", "d5"], ["d4", "cs", "d3"], ["d2", "d1", "d0", "ref_plate"]]
+JOINED = {"vss": 1.0, "vdd": 2.0, "vref": 3.0, "sample": 4.0, "vs": 5.0}     # straps left of the rows
 PLATES = {"d7": "bm3", "d6": "bm2", "d5": "bm1", "d4": "bm0", "cs": "bs",
           "d3": "bl3", "d2": "bl2", "d1": "bl1", "d0": "bl0"}
 # Coupling from top_lsb to ref moves ref with the LSB code, so ref is kept farthest from it
@@ -383,42 +385,55 @@ DESCENTS = {"top_lsb": 0, "top": 1, "ref": 2}      # topmetal2 drops to top_swit
 def draw():
     core = Sheet("dac")
 
-    # SWITCH ROW
-    row = [("top_switch", reset_switch())]
+    # SWITCH ROWS
+    # Three rows under the buses, each as wide as the array. The rows are joined at their
+    # left ends, and the plate lines of the lower rows rise to the buses on metal5.
     msb, lsb, cs = plate_switch("plate_switch_msb", True), plate_switch("plate_switch_lsb", False), \
         plate_switch("plate_switch_cs", True, bit="vss")
-    row += [(bit, cs if bit == "cs" else msb if bit in ("d7", "d6", "d5", "d4") else lsb) for bit in BITS]
-    row.append(("ref_plate", reference_plate()))
-    x, links = 0.0, []
-    for name, (sheet, width, extents, pins) in row:
-        core.place(sheet.cell, x, 0.0)
-        if name in PLATES:
-            links.append((PLATES[name], x + pins["bp"]))
-            if name != "cs":
+    cells = {bit: cs if bit == "cs" else msb if bit in ("d7", "d6", "d5", "d4") else lsb for bit in BITS}
+    cells["top_switch"], cells["ref_plate"] = reset_switch(), reference_plate()
+    links = []
+    for index, names in enumerate(SWITCH_ROWS):
+        # the lowest row is set off by half a site, so that its plate lines pass beside the middle row's
+        y, x = -index * (ROW_HEIGHT + 2.0), PITCH / 2 * (index == 2)
+        first = x
+        for name in names:
+            sheet, width, extents, pins = cells[name]
+            core.place(sheet.cell, x, y)
+            for net, pin in pins.items():
+                links.append((PLATES.get(name, "br"), x + pin, y + ROW_HEIGHT, index))
+            if name in PLATES and name != "cs":
                 low, high = extents["bit"]
-                core.label("metal3", name, x + (low + high) / 2, track_y("bit"))
-        if name == "ref_plate":
-            links.append(("br", x + pins["ref_plate"]))
-        if name == "d7":
-            for net in ("vref", "sample", "vs"):
-                core.label("metal3", net, x + 1.0, track_y(net))
-        x += width
-    row_end = x
-    core.box("metal1", row_end, VSS_RAIL[0], row_end + 2.0, VSS_RAIL[1])
-    core.box("metal1", row_end, VDD_RAIL[0], row_end + 2.0, VDD_RAIL[1])
-    core.via("metal1", row_end + 1.0, sum(VSS_RAIL) / 2)
-    links.append(("vss", row_end + 1.0))
+                core.label("metal3", name, x + (low + high) / 2, y + track_y("bit"))
+            x += width
+        start = first if index else cells["top_switch"][1]
+        for net in ("vref", "sample", "vs")[:3 if index < 2 else 2]:
+            core.hline("metal3", -JOINED[net] - 0.5, start + 0.5, y + track_y(net))
+            core.via("metal3", -JOINED[net], y + track_y(net))
+        for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
+            core.box("metal1", -5.5, y + rail[0], first, y + rail[1])
+            core.via("metal1", -JOINED[net], y + sum(rail) / 2)
+    bottom = -2 * (ROW_HEIGHT + 2.0)
+    for net, offset in JOINED.items():
+        low = bottom + (track_y(net) if net not in RAILS.values() else sum(VSS_RAIL if net == "vss" else VDD_RAIL) / 2)
+        if net == "vs":
+            low += ROW_HEIGHT + 2.0
+        high = track_y(net) if net not in RAILS.values() else sum(VDD_RAIL) / 2
+        core.vline("metal2" if net in RAILS.values() else "metal4", -offset, low - 0.2, high + 0.2)
+    links.append(("vss", -JOINED["vss"], sum(VSS_RAIL) / 2, 0))
     for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
         core.label("metal1", net, 1.0, sum(rail) / 2)
     for net in ("rst", "vcm"):
         core.label("metal3", net, 1.0, track_y(net))
+    for net in ("vref", "sample", "vs"):
+        core.label("metal3", net, cells["top_switch"][1] + 1.0, track_y(net))
 
     # ARRAY
     bus_y = {net: ROW_HEIGHT + 2.0 + (len(BUSES) - 1 - k) * TRACK for k, net in enumerate(BUSES)}
     y0 = ROW_HEIGHT + 2.0 + len(BUSES) * TRACK + 2.5
     descent_x = [27.0 - 12.0 * k for k in range(3)]
     x0 = descent_x[0] + 2.5
-    while not 6.8 <= (links[0][1] - x0) % PITCH <= 7.2:
+    while not all(6.8 <= (pin - x0) % PITCH <= 7.2 for _, pin, _, row in links if not row and pin > x0):
         x0 += 0.1
     tracks, straps = capacitor_array(core, x0, y0)
 
@@ -428,12 +443,18 @@ def draw():
         core.vline("metal3", track, bus_y[net] - 0.2, top + 0.2)
         core.via("metal3", track, bus_y[net])
         ends.setdefault(net, []).append(track)
-    for net, pin in links:
-        core.vline("metal2", pin, ROW_HEIGHT - 0.5 if net != "vss" else sum(VSS_RAIL) / 2, bus_y[net] + 0.2)
-        core.via("metal2", pin, bus_y[net])
-        core.via("metal3", pin, bus_y[net])
-        clash = [t for n, t, _ in tracks if abs(t - pin) < 0.8 and bus_y[net] >= bus_y[n] - 0.3]
-        assert not clash, (net, pin, clash)
+    for net, pin, top, row in links:
+        if row:
+            core.vline("metal2", pin, top, top + 0.8)
+            core.stack("metal2", "metal5", pin, top + 0.6)
+            core.vline("metal5", pin, top + 0.4, bus_y[net] + 0.3, 0.62)
+            core.via("metal4", pin, bus_y[net])
+        else:
+            core.vline("metal2", pin, top - 0.5 if net != "vss" else top, bus_y[net] + 0.2)
+            core.via("metal2", pin, bus_y[net])
+            core.via("metal3", pin, bus_y[net])
+            clash = [t for n, t, _ in tracks if abs(t - pin) < 0.8 and bus_y[net] >= bus_y[n] - 0.3]
+            assert not clash, (net, pin, clash)
         ends.setdefault(net, []).append(pin)
     for net, xs in ends.items():
         core.hline("metal4", min(xs) - 0.2, max(xs) + 0.2, bus_y[net])
