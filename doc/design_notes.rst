@@ -49,3 +49,18 @@ High inputs one code low at fast_hot
 ------------------------------------
 
 With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.
+
+Gate-level logic and slow clock edges
+-------------------------------------
+
+Before looking at the simulator again we checked that the stop is no race in the DAC. With gate-level logic, sample and the trial bits reach a dac_switch through different gates, so they arrive skewed. A testbench drove nine MSB and nine LSB dac_switch cells, each on an 8 Cu plate, with bit skewed from sample by -200 to +200 ps in 50 ps steps (0.2 ns edges), on both the sample-falls-bit-rises and the sample-rises-bit-falls edges. At every corner no two of the pass gate, up and down drivers were on together at any skew, the plate floated for at most 0.72 ns in all (slow_cold), it stayed within 12 mV of the rails, and the charge from vref did not change with the skew. The switch's own break-before-make delay is longer than 200 ps, so the skew never reaches the plate, and dac_switch was left as it is. The testbench was not kept.
+
+We then ran the gate-level logic alone at typical over 20 us, with its outputs loaded by copies of the core's input stages and a toggling cmp:
+
+- Under gear with reltol=1e-4 and the bench's 2 ns clock edges it stopped at the first clock edge after en (2.50095 us), as before.
+- With a 2 fF wire estimate on every net of the netlist it ran further and stopped at 11.50095 us, again 0.95 ns into a rising clock edge. The wire estimates are kept in the power testbench, but they are not the cause.
+- 26 kit flip-flops alone on one clock through 100 Ohm, with the same 2 ns edges, ran 20 us under gear with reltol=1e-4, so the flip-flops alone are not the cause either.
+
+Every stop falls within about a nanosecond of a clock edge, while clk passes mid-supply, and the node that ngspice names (clk, vref, or a bench node) is not the one at fault. With the wire estimates and the input stage loads, trap with reltol=1e-3 and 2 ns edges also stopped (16.0 us), and so did gear with reltol=1e-3 (8.5 us). With 0.5 ns clock edges every setting tried ran to the end. Gear with reltol=1e-4 ran 20 us (0.98 uW from 10 to 20 us), and gear with reltol=1e-3 and trap with reltol=1e-4 ran 40 us (1.02 and 1.01 uW from 20 to 40 us). The 40% spread recorded earlier was between trap with reltol=1e-3 at 2 ns edges and gear at 0.5 ns edges. The cause inside the simulator is not found.
+
+adc_power therefore sums two transistor runs at one corner. The converter with co-simulated logic gives the power of the analog blocks from vdd and vref, with the logic's kit output buffers on their own supply. The gate-level logic alone, clocked with 0.5 ns edges that cross mid-supply at the converter run's instants, replays the converter run's comparator output and drives copies of the core's input stages. Its power is taken under two settings and the larger is used.

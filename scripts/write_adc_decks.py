@@ -101,41 +101,10 @@ def adc_wake(sleep=4e-6):
     return deck + control("adc_wake.txt", start)
 
 
-def adc_power(first_sample, code=86, wake=WAKE):
-    deck = ("KOLSAR adc_power: one settling and two measured conversions at 100 kS/s, logic as kit standard cells\n"
-            + HEADER.replace("$ROOT/benches/sar_logic_cosim.spice", "$ROOT/build/rtl/sar_logic_gates.spice")
-            + COMMON.replace("sar_logic_cosim", "sar_logic_gates"))
-    deck += f"ven en_source 0 pwl(0 0 {wake:.9g} 0 {wake + 2e-9:.9g} {{vdd}})\n"
-    deck += f"vin vin_source 0 {level(code)}\n"
-    stop = first_sample + 8.5e-6 + 20.5e-6
-    return deck + f"""
-.tran 5n {stop:.9g}
-.control
-save v(done) v(vdd) v(vref_source) v(clk_source) i(vdd) i(vref_source) i(vclk)
-run
-meas tran supply find v(vdd) at=1u
-meas tran reference find v(vref_source) at=1u
-meas tran start when v(done)=0.6 rise=1
-let stop = start + 20e-6
-meas tran vdd_avg avg i(vdd) from=$&start to=$&stop
-meas tran vref_avg avg i(vref_source) from=$&start to=$&stop
-let clk_power = -v(clk_source)*i(vclk)
-meas tran clk_avg avg clk_power from=$&start to=$&stop
-let vdd_uw = -vdd_avg*supply*1e6
-let vref_uw = -vref_avg*reference*1e6
-let clk_uw = clk_avg*1e6
-let power_uw = vdd_uw + vref_uw + clk_uw
-print power_uw vdd_uw vref_uw clk_uw
-.endc
-.end
-"""
-
-
 def main(arguments):
     folder = Path(arguments[1]) if len(arguments) > 1 else Path("benches")
     (folder / "adc_dc.sp").write_text(adc_dc(WAKE + SAMPLE_DELAY))
     (folder / "adc_wake.sp").write_text(adc_wake())
-    (folder / "adc_power.sp").write_text(adc_power(WAKE + SAMPLE_DELAY))
     return 0
 
 
