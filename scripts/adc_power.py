@@ -7,21 +7,24 @@ from pathlib import Path
 
 from conversions import MeasurementError, column, crossings, read_code, read_table, value_at
 
-CODE = 136
+CODE = 136  # near mid-scale, one of the adc_dc inputs
 WAKE = 2e-6
 FIRST_SAMPLE = 11e-6
 PERIOD = 10e-6
-MEASURED = 2
+MEASURED = 2  # conversions after the settling one
 STOP = FIRST_SAMPLE + 8.5e-6 + 20.5e-6
 CMP_EDGE = 100e-12
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Each setting is written after the header, whose own options line it overrides.
-# The logic decks clock with 0.5 ns edges, because with the bench's 2 ns edges the gate-level
-# logic stops at a clock edge under every setting tried (see the design notes).
+# The logic decks clock with 0.5 ns edges. With the bench's 2 ns edges the loaded gate-level
+# logic stopped at a clock edge under gear and under trap (design notes, "Gate-level logic
+# and slow clock edges").
+# Under trap the longer maximum step halves the run time and moved the figure by 0.6%. Under gear
+# it stopped the run at a clock edge.
 LOGIC_SETTINGS = {
-    "trap": ".options method=trap reltol=1e-3",
-    "gear": ".options method=gear reltol=1e-4",
+    "trap": (".options method=trap reltol=1e-3", "20n"),
+    "gear": (".options method=gear reltol=1e-4", "5n"),
 }
 CLOCK_EDGE = {"core": 2e-9, "logic": 0.5e-9}
 
@@ -96,7 +99,7 @@ wrdata core.txt v(vdd) v(vref_source) v(clk) v(en) v(cmp) v(done) {DOUT} vdd_cur
 def logic_deck(header, kit_cells, netlist, root, cmp_pwl, setting):
     return f"""KOLSAR adc_power logic: gate-level logic on kit cells, {setting}
 .include "{header}"
-{LOGIC_SETTINGS[setting]}
+{LOGIC_SETTINGS[setting][0]}
 .include "{kit_cells}"
 .include "{netlist}"
 .include "{root}/benches/sar_logic_load.spice"
@@ -114,7 +117,7 @@ rbus bus_source bus 1k
 xlogic {LOGIC_PORTS} vdd 0 sar_logic_gates
 xload sample rst clk_cmp cmp_en vcm_en vcm_fast d7 d6 d5 d4 d3 d2 d1 d0 bus vdd_load 0 sar_logic_load
 {OUTPUT_LOADS}
-.tran 5n {STOP:.9g}
+.tran {LOGIC_SETTINGS[setting][1]} {STOP:.9g}
 .control
 save v(vdd) v(clk_source) v(cmp_source) v(done) {DOUT} i(vdd) i(vclk) i(vcmp)
 run
