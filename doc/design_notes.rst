@@ -56,3 +56,20 @@ Bridge weight on the first extraction
 The first drawing of the core brought the three top-plate nets down to top_switch on neighbouring topmetal2 lines 5 um apart, with top between top_lsb and ref. dac_bridge on its extraction read the LSB array 2.1 LSB heavy at typical. The extraction held 9.7 fF from top_lsb to top, most of it along those lines, and that wiring sits in parallel with the bridge, 20% of it. Putting ref between them moved the error to -2.6 LSB, because 8.7 fF from top_lsb to ref then moved ref with the LSB code. The lines are now 12 um apart in the order top_lsb, top, ref, and top_lsb's track in top_switch sits five tracks from ref's. The extraction then holds 3.5 fF to top, 0.08 fF to ref and 37.2 fF of other wiring on top_lsb (Cp). scripts/bridge_size.py takes these from the extracted netlist and gives a bridge of 48.3 fF. Since Cp does not follow the MIM corners, the error moves by 0.06 LSB between the wcs and bcs caps, and one side of the bridge is 10 nm short of the square to centre it.
 
 The first dac_bridge deck also misled twice. It reset the array with LSB plates high, so top_lsb fell below vss and its reset NMOS conducted, and it scaled the LSB from a large code, where the comparator's input capacitance differs. It now resets at code 16 with the LSB plates low and compares codes 0, 15 and 16 within 16 LSB of vcm. The schematic then reads the bridge error that the capacitor values predict (-0.31 LSB for a bridge sized for 37 fF of Cp on a schematic that has none).
+
+Gate-level logic and slow clock edges
+-------------------------------------
+
+Before looking at the simulator again we checked that the stop is no race in the DAC. With gate-level logic, sample and the trial bits reach a dac_switch through different gates, so they arrive skewed. A testbench drove nine MSB and nine LSB dac_switch cells, each on an 8 Cu plate, with bit skewed from sample by -200 to +200 ps in 50 ps steps (0.2 ns edges), on both the sample-falls-bit-rises and the sample-rises-bit-falls edges. At every corner no two of the pass gate, up and down drivers were on together at any skew, the plate floated for at most 0.72 ns in all (slow_cold), it stayed within 12 mV of the rails, and the charge from vref did not change with the skew. The switch's own break-before-make delay is longer than 200 ps, so the skew never reaches the plate, and dac_switch was left as it is. The testbench was not kept.
+
+We then ran the gate-level logic alone at typical over 20 us, with its outputs loaded by copies of the core's input stages and a toggling cmp:
+
+- Under gear with reltol=1e-4 and the bench's 2 ns clock edges it stopped at the first clock edge after en (2.50095 us), as before.
+- With a 2 fF wire estimate on every net of the netlist it ran further and stopped at 11.50095 us, again 0.95 ns into a rising clock edge. The wire estimates are kept in the power testbench, but they are not the cause.
+- 26 kit flip-flops alone on one clock through 100 Ohm, with the same 2 ns edges, ran 20 us under gear with reltol=1e-4, so the flip-flops alone are not the cause either.
+
+Every stop falls within about a nanosecond of a clock edge, while clk passes mid-supply, and the node that ngspice names (clk, vref, or a bench node) is not the one at fault. With the wire estimates and the input stage loads, trap with reltol=1e-3 and 2 ns edges also stopped (16.0 us), and so did gear with reltol=1e-3 (8.5 us). With 0.5 ns clock edges and a 5 ns maximum step, every setting tried ran to the end. Gear with reltol=1e-4 ran 20 us (0.98 uW from 10 to 20 us), and gear with reltol=1e-3 and trap with reltol=1e-4 ran 40 us (1.02 and 1.01 uW from 20 to 40 us). The 40% spread recorded earlier was between trap with reltol=1e-3 at 2 ns edges and gear at 0.5 ns edges. Fast edges make the stop rarer but do not remove it: in the power testbench, gear with reltol=1e-4 and a 20 ns maximum step instead of 5 ns stopped at 39.50 us, again at a clock edge. The cause inside the simulator is not found, and any change to the logic testbench must be rerun under both of its settings.
+
+adc_power therefore sums two transistor runs at one corner. The converter with co-simulated logic gives the power of the analog blocks from vdd and vref, with the logic's kit output buffers on their own supply. The gate-level logic alone, clocked with 0.5 ns edges that cross mid-supply at the converter run's instants, replays the converter run's comparator output and drives copies of the core's input stages. Its power is taken under two settings, trap with reltol=1e-3 and a 20 ns maximum step, and gear with reltol=1e-4 and a 5 ns maximum step, and the larger is used.
+
+At typical, `signoff sim` of adc_power on the schematic gave 2.05 uW in all, made of 0.34 uW from vdd in the core, 0.66 uW from vref (mostly the vcm_gen divider) and 1.05 uW of logic under trap (0.98 uW under gear). The logic's output buffers in the converter run drew 0.05 uW, which is not added. The run took 12 minutes on one thread.
