@@ -289,8 +289,10 @@ def plate_switch(name, track_input, bit="bit"):
 def reset_switch():
     columns = [
         (pmos("vdd", "rst", "rst_b"), nmos("vss", "rst", "rst_b")),
-        (pmos("vcm", "rst_b", "top", w=1, l=0.26), nmos("vcm", "rst", "top", w=1)),
-        (pmos("vcm", "rst_b", "ref", w=1, l=0.26), nmos("vcm", "rst", "ref", w=1)),
+        (pmos("vcm", "rst_b", "top", w=1, l=0.26), nmos("vcm", "rst", "top_stack", w=1)),
+        (None, nmos("top_stack", "rst", "top", w=1)),
+        (pmos("vcm", "rst_b", "ref", w=1, l=0.26), nmos("vcm", "rst", "ref_stack", w=1)),
+        (None, nmos("ref_stack", "rst", "ref", w=1)),
         (None, nmos("vss", "rst", "top_lsb", w=0.15)),
     ]
     return switch_cell("top_switch", columns, shared=["top", "ref", "top_lsb", "vcm", "rst"], width=30.0)
