@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build rtl gates layout sim test rules check clean
+.PHONY: all build rtl gates layout sim test rules check crossings clean
 
 all: build
 
@@ -48,6 +48,29 @@ check: build test rules
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# CORNER CROSSINGS
+# Run once by hand before the corners are closed, never in CI. A failed run is
+# recorded and the rest still run, so that one log holds every crossing.
+CROSSINGS := ff_low_hot slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES := cmp_decide dac_decide dac_transfer adc_sleep vcm_wake
+
+crossings: build
+	rm -f build/crossings.log build/crossings.failed
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    { $(SIGNOFF) sim signoff/crossings/kolsar.toml $$bench --corner $$corner 2>&1 \
+	      || echo "$$bench $$corner" >> build/crossings.failed; } | tee -a build/crossings.log; \
+	  done; \
+	done
+	for corner in $(CROSSINGS); do \
+	  { $(SIGNOFF) sim signoff/crossings/dac.toml dac_bridge --corner $$corner 2>&1 \
+	    || echo "dac_bridge $$corner" >> build/crossings.failed; } | tee -a build/crossings.log; \
+	done
+	if [ -s build/crossings.failed ]; then \
+	  echo "Failed crossing runs:" | tee -a build/crossings.log; \
+	  tee -a build/crossings.log < build/crossings.failed; exit 1; \
+	fi
 
 clean:
 	rm -rf build
