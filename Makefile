@@ -51,20 +51,24 @@ check: build test rules
 
 # CORNER CROSSINGS
 # Run once by hand before the corners are closed, never in CI. A failed run is
-# recorded and the rest still run, so that one log holds every crossing.
+# recorded and the rest still run, so that one log holds every crossing. Each run
+# keeps its own folder, because the summary line shortens long lists of figures.
 CROSSINGS := ff_low_hot slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES := cmp_decide dac_decide dac_transfer adc_sleep vcm_wake
 
 crossings: build
-	rm -f build/crossings.log build/crossings.failed
+	rm -rf build/crossings build/crossings.log build/crossings.failed
+	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSINGS); do \
-	    { $(SIGNOFF) sim signoff/crossings/kolsar.toml $$bench --corner $$corner 2>&1 \
+	    { $(SIGNOFF) sim signoff/crossings/kolsar.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench-$$corner 2>&1 \
 	      || echo "$$bench $$corner" >> build/crossings.failed; } | tee -a build/crossings.log; \
 	  done; \
 	done
 	for corner in $(CROSSINGS); do \
-	  { $(SIGNOFF) sim signoff/crossings/dac.toml dac_bridge --corner $$corner 2>&1 \
+	  { $(SIGNOFF) sim signoff/crossings/dac.toml dac_bridge --corner $$corner \
+	    --out build/crossings/dac_bridge-$$corner 2>&1 \
 	    || echo "dac_bridge $$corner" >> build/crossings.failed; } | tee -a build/crossings.log; \
 	done
 	if [ -s build/crossings.failed ]; then \
