@@ -49,3 +49,10 @@ High inputs one code low at fast_hot
 ------------------------------------
 
 With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.
+
+Quarter-LSB decision and sleep figure at the corner crossings
+-------------------------------------------------------------
+
+The shortest bench of each block was run once at the three corner crossings with ``make crossings``. dac_decide failed at fast_hot_wcs (ff, 1.32 V, 85 C, passives at wcs). The input a quarter LSB above the first trial level left -0.34 mV between top and ref at the clock edge and was decided as a 1, so cmp never fell and the run has no decision time. dac_decide at fast_hot fails in the same way (-0.24 mV decided as a 1), while ff_low_hot, at 1.08 V, decides the same input right in 0.88 ns. This is the comparator's kickback on the extracted core, an open fault, and no circuit was changed for it here.
+
+adc_sleep at slow_cold_bcs printed 0.00026 uA, and signoff set the figure aside as one that seems to lack its unit prefix, because it sits far below the 1 uA limit. The latches were at their rails and the figure is the leakage at -40 C. The bench entry needs ``as_printed = ["sleep_ua"]`` before that crossing can pass.
