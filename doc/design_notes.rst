@@ -73,3 +73,10 @@ Every stop falls within about a nanosecond of a clock edge, while clk passes mid
 adc_power therefore sums two transistor runs at one corner. The converter with co-simulated logic gives the power of the analog blocks from vdd and vref, with the logic's kit output buffers on their own supply. The gate-level logic alone, clocked with 0.5 ns edges that cross mid-supply at the converter run's instants, replays the converter run's comparator output and drives copies of the core's input stages. Its power is taken under two settings, trap with reltol=1e-3 and a 20 ns maximum step, and gear with reltol=1e-4 and a 5 ns maximum step, and the larger is used.
 
 At typical, `signoff sim` of adc_power on the schematic gave 2.05 uW in all, made of 0.34 uW from vdd in the core, 0.66 uW from vref (mostly the vcm_gen divider) and 1.05 uW of logic under trap (0.98 uW under gear). The logic's output buffers in the converter run drew 0.05 uW, which is not added. The run took 12 minutes on one thread.
+
+Quarter-LSB decision and sleep figure at the corner crossings
+-------------------------------------------------------------
+
+The shortest bench of each block was run once at the three corner crossings with ``make crossings``. dac_decide failed at fast_hot_wcs (ff, 1.32 V, 85 C, passives at wcs). The input a quarter LSB above the first trial level left -0.34 mV between top and ref at the clock edge and was decided as a 1, so cmp never fell and the run has no decision time. dac_decide at fast_hot fails in the same way (-0.24 mV decided as a 1), while ff_low_hot, at 1.08 V, decides the same input right in 0.88 ns. This is the comparator's kickback on the extracted core, an open fault, and no circuit was changed for it here.
+
+adc_sleep at slow_cold_bcs printed 0.00026 uA, and signoff set the figure aside as one that seems to lack its unit prefix, because it sits far below the 1 uA limit. The latches were at their rails and the figure is the leakage at -40 C. The bench entry needs ``as_printed = ["sleep_ua"]`` before that crossing can pass.

@@ -23,7 +23,7 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Under trap the longer maximum step halves the run time and moved the figure by 0.6%. Under gear
 # it stopped the run at a clock edge.
 LOGIC_SETTINGS = {
-    "trap": (".options method=trap reltol=1e-3", "20n"),
+    "trap": (".options method=trap reltol=1e-4", "5n"),
     "gear": (".options method=gear reltol=1e-4", "5n"),
 }
 CLOCK_EDGE = {"core": 2e-9, "logic": 0.5e-9}
