@@ -51,6 +51,7 @@ meas tran vcm_early find v(xcore.vcm) at=9.9u > /dev/null
 meas tran vcm_late find v(xcore.vcm) at=10u > /dev/null
 let vcm_slew_uv_ns = abs(vcm_late - vcm_early)*1e6/100
 let vcm_error_mv = (vcm_sample_v - half_ref)*1e3
-print vcm_sample_v vcm_error_mv vcm_slew_uv_ns
+let vcm_offset_mv = abs(vcm_error_mv)
+print vcm_sample_v vcm_error_mv vcm_offset_mv vcm_slew_uv_ns
 .endc
 .end
