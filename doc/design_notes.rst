@@ -70,9 +70,11 @@ We then ran the gate-level logic alone at typical over 20 us, with its outputs l
 
 Every stop falls within about a nanosecond of a clock edge, while clk passes mid-supply, and the node that ngspice names (clk, vref, or a bench node) is not the one at fault. With the wire estimates and the input stage loads, trap with reltol=1e-3 and 2 ns edges also stopped (16.0 us), and so did gear with reltol=1e-3 (8.5 us). With 0.5 ns clock edges and a 5 ns maximum step, every setting tried ran to the end. Gear with reltol=1e-4 ran 20 us (0.98 uW from 10 to 20 us), and gear with reltol=1e-3 and trap with reltol=1e-4 ran 40 us (1.02 and 1.01 uW from 20 to 40 us). The 40% spread recorded earlier was between trap with reltol=1e-3 at 2 ns edges and gear at 0.5 ns edges. Fast edges make the stop rarer but do not remove it: in the power testbench, gear with reltol=1e-4 and a 20 ns maximum step instead of 5 ns stopped at 39.50 us, again at a clock edge. The cause inside the simulator is not found, and any change to the logic testbench must be rerun under both of its settings.
 
-adc_power therefore sums two transistor runs at one corner. The converter with co-simulated logic gives the power of the analog blocks from vdd and vref, with the logic's kit output buffers on their own supply. The gate-level logic alone, clocked with 0.5 ns edges that cross mid-supply at the converter run's instants, replays the converter run's comparator output and drives copies of the core's input stages. Its power is taken under two settings, trap with reltol=1e-3 and a 20 ns maximum step, and gear with reltol=1e-4 and a 5 ns maximum step, and the larger is used.
+adc_power therefore sums two transistor runs at one corner. The converter with co-simulated logic gives the power of the analog blocks from vdd and vref, with the logic's kit output buffers on their own supply. The gate-level logic alone, clocked with 0.5 ns edges that cross mid-supply at the converter run's instants, replays the converter run's comparator output and drives copies of the core's input stages. Its power is taken under two settings, trap and gear, each with reltol=1e-4 and a 5 ns maximum step, and the larger is used. Each setting must give the converter run's code, or the bench fails.
 
-At typical, `signoff sim` of adc_power on the schematic gave 2.05 uW in all, made of 0.34 uW from vdd in the core, 0.66 uW from vref (mostly the vcm_gen divider) and 1.05 uW of logic under trap (0.98 uW under gear). The logic's output buffers in the converter run drew 0.05 uW, which is not added. The run took 12 minutes on one thread.
+At typical, `signoff sim` of adc_power on the schematic gave 2.05 uW in all, made of 0.34 uW from vdd in the core, 0.66 uW from vref (mostly the vcm_gen divider) and 1.05 uW of logic under trap with reltol=1e-3 and a 20 ns maximum step (0.98 uW under gear). The logic's output buffers in the converter run drew 0.05 uW, which is not added. The run took 12 minutes on one thread.
+
+On the extracted core the same bench failed, because the gate-level logic under that trap setting gave code 128 for the converter's 136. Its waveforms showed sample and rst rising at 34.5 us, in the middle of a conversion, while the clock passed an edge, so the logic had stepped a state too far. Nothing in the replayed comparator output had changed but a few picoseconds of its edges. The trap setting now uses reltol=1e-4 and a 5 ns step, which ran 40 us without a stop before, and adc_power on the extracted core then gave 2.16 uW (0.47 uW from vdd in the core, 0.70 uW from vref, 0.99 uW of logic under trap and 0.98 uW under gear).
 
 Quarter-LSB decision and sleep figure at the corner crossings
 -------------------------------------------------------------
