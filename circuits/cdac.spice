@@ -37,11 +37,10 @@ xterm top_lsb vss cap_cmim w=5.5u l=5.5u
 
 * BRIDGE
 * Cb = (16 Cu + Cp)/15 less the wiring from top_lsb to top (scripts/bridge_size.py on the
-* extracted core): Cp = 37.2 fF and 3.5 fF of wiring to top give 48.3 fF, a 5.62 um square.
-* Cp does not follow the MIM corners, so the bridge error moves by 0.06 LSB from wcs to bcs.
-* One side is 10 nm short to centre it. The bottom plate faces top, where parasitics only
-* attenuate the residue.
-xbridge top_lsb top cap_cmim w=5.62u l=5.61u
+* extracted core): Cp = 38.2 fF and 2.1 fF of wiring to top give 49.8 fF, a 5.71 um square.
+* dac_bridge read that square 0.045 LSB heavy, from wiring the formula leaves out, so one
+* side is 20 nm short. The bottom plate faces top, where parasitics only attenuate the residue.
+xbridge top_lsb top cap_cmim w=5.71u l=5.69u
 
 * REFERENCE
 * Cr = 16 Cu + 15/16 Cb = 786.9 fF, which is 17 units. Top and ref carry the same wire estimate.

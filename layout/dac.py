@@ -30,7 +30,7 @@ VIAS = {
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 
 UNIT = 5.5          # cap_cmim unit, um
-BRIDGE = (5.62, 5.61)  # w, l
+BRIDGE = (5.71, 5.69)  # w, l
 PITCH = 10.0        # array site
 TRACK = 0.7         # metal2 to metal4 line pitch
 WIRE = 0.3
@@ -93,8 +93,9 @@ def active_box(cell):
 
 TRACKS = ["vref", "sample", "vs", "bit", "up_b", "pass_p", "sample_b", "track", "hold",
           "hold_b", "up", "down_b", "down", "pass_n", "bp"]
-ALIASES = {"rst_b": "pass_p", "rst": "pass_n", "vcm": "track", "top": "hold", "ref": "hold_b",
-           "top_lsb": "bp", "ref_plate": "bp"}
+# In top_switch no rst line crosses top or ref, and top_lsb keeps to the left of the devices.
+ALIASES = {"top_lsb": "bit", "rst_b": "pass_p", "vcm": "track", "top": "hold_b", "ref": "down_b",
+           "rst": "bp", "ref_plate": "bp"}
 RAILS = {"p": "vdd", "n": "vss"}
 
 VSS_RAIL = (0.35, 1.25)
@@ -116,11 +117,11 @@ class Device:
         self.active = active_box(self.cell)
 
 
-def switch_cell(name, columns, shared=(), pins=(), width=None):
+def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, leftward=()):
     """A row cell typed out from its columns: each a pair (pmos, nmos), either may be None."""
     sheet = Sheet(name)
     halves = [max(d.active.width() / 2 for d in pair if d) for pair in columns]
-    centres, x = [], 0.9
+    centres, x = [], 0.9 + lead
     for half in halves:
         x += half + 0.35 + 0.15
         centres.append(x)
@@ -226,7 +227,7 @@ def switch_cell(name, columns, shared=(), pins=(), width=None):
     # TRACKS
     for net, xs in tracked.items():
         y = track_y(net)
-        x0, x1 = (0.0, right_edge) if net in shared else (min(xs) - 0.2, max(xs) + 0.2)
+        x0, x1 = (0.0, right_edge) if net in shared else (0.0 if net in leftward else min(xs) - 0.2, max(xs) + 0.2)
         sheet.hline("metal3", x0, x1, y)
         for x in xs:
             sheet.via("metal2", x, y)
@@ -247,6 +248,7 @@ def switch_cell(name, columns, shared=(), pins=(), width=None):
     sheet.box("psd", 0.0, P_BOTTOM - 0.4, right_edge, P_BOTTOM + 4.4)
     extents = {net: (0.0, right_edge) if net in shared else (min(xs) - 0.2, max(xs) + 0.2)
                for net, xs in tracked.items()}
+    extents.update({net: (0.0, max(tracked[net]) + 0.2) for net in leftward})
     return sheet, right_edge, extents, pin_x
 
 
@@ -288,14 +290,15 @@ def plate_switch(name, track_input, bit="bit"):
 
 def reset_switch():
     columns = [
+        (None, nmos("vss", "rst", "top_lsb", w=0.15)),
         (pmos("vdd", "rst", "rst_b"), nmos("vss", "rst", "rst_b")),
         (pmos("vcm", "rst_b", "top", w=1, l=0.26), nmos("vcm", "rst", "top_stack", w=1)),
         (None, nmos("top_stack", "rst", "top", w=1)),
         (pmos("vcm", "rst_b", "ref", w=1, l=0.26), nmos("vcm", "rst", "ref_stack", w=1)),
         (None, nmos("ref_stack", "rst", "ref", w=1)),
-        (None, nmos("vss", "rst", "top_lsb", w=0.15)),
     ]
-    return switch_cell("top_switch", columns, shared=["top", "ref", "top_lsb", "vcm", "rst"], width=30.0)
+    # The top-plate lines land on the tracks left of the devices, away from rst and rst_b.
+    return switch_cell("top_switch", columns, shared=["top", "ref"], width=46.0, lead=30.0, leftward=["top_lsb"])
 
 
 def reference_plate():
@@ -426,7 +429,8 @@ def draw():
     for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
         core.label("metal1", net, 1.0, sum(rail) / 2)
     for net in ("rst", "vcm"):
-        core.label("metal3", net, 1.0, track_y(net))
+        low, high = cells["top_switch"][2][net]
+        core.label("metal3", net, (low + high) / 2, track_y(net))
     for net in ("vref", "sample", "vs"):
         core.label("metal3", net, cells["top_switch"][1] + 1.0, track_y(net))
 
@@ -463,7 +467,7 @@ def draw():
 
     # TOP PLATES
     array_top = y0 + (ROWS + 1) * PITCH + UNIT + 0.6
-    bar_y = {"top_lsb": array_top + 3.0, "top": array_top + 12.0, "ref": array_top + 21.0}
+    bar_y = {"top_lsb": array_top + 3.0, "top": array_top + 18.0, "ref": array_top + 27.0}
     reach = {}
     for index, (net, centres) in sorted(straps.items()):
         x = centres[0][0]
