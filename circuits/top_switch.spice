@@ -5,11 +5,14 @@ xinvn rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=
 
 * TOP AND REF RESET
 * The two gates must stay identical so that their charge injection is common mode.
-* The NMOS keeps minimum length. Longer ones leak several times more at fast_hot,
-* which moves top while it sits near vss in the first trial of an input near vref.
-xtopn top rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; 62 kOhm with its PMOS at 0.5 V in slow_cold
+* Each NMOS is a stack of two minimum-length devices. A single one leaked about 1 nA from vcm
+* into top at fast_hot while top sat near vss in the first trial of an input near vref, and
+* longer ones leak several times more.
+xtopn top rst top_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xtopn2 top_stack rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xtopp top rst_b vcm vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xrefn ref rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrefn ref rst ref_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrefn2 ref_stack rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xrefp ref rst_b vcm vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * LSB TOP RESET
