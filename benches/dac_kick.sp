@@ -89,7 +89,7 @@ end
 
 * RESIDUES AND KICK
 * The residue is top minus ref 1 ns before the quarter-LSB edges. The kick is the mean of top minus ref
-* over the first 0.5 ns after clk_cmp crosses mid-supply, less that residue, in LSB at the top plate.
+* over the first nanosecond after clk_cmp crosses mid-supply, less that residue, in LSB at the top plate.
 meas tran vref_level find v(vref_source) at=1u
 let lsb_mv = vref_level*1e3/256
 compose quarter values 3u 6u 15u 23.5u
@@ -102,7 +102,7 @@ while index < 4
   let residue_mv = (top_before - ref_before)*1e3
   let from_edge = quarter[index] - 10n
   meas tran edge when v(clk_cmp)=$trip rise=1 from=$&from_edge > /dev/null
-  let window_end = edge + 0.5n
+  let window_end = edge + 1n
   meas tran mean_diff avg difference from=$&edge to=$&window_end > /dev/null
   let kick_mv = mean_diff*1e3 - residue_mv
   print residue_mv kick_mv

@@ -49,3 +49,24 @@ High inputs one code low at fast_hot
 ------------------------------------
 
 With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.
+
+Comparator kick and top leakage near full scale at fast_hot
+-----------------------------------------------------------
+
+After the reference plate fix, adc_dc at fast_hot still read the inputs at codes 186 and above one code low, and typical read 3 of 16 inputs at code edges one low. We split the fault with a short testbench of the DAC core and comparator (dac_kick), which decides residues of plus and minus a quarter LSB at trial 128 and at trial 254 after a full walk of 1 us trials. On the first converter at fast_hot the top minus ref error before each decision fell from 0.9 mV at trial 128 to 0.3 mV at trial 254 in that walk, and the comparator still decided wrongly at quarter-LSB residues in both code states. There were two causes:
+
+- Static. With top near vss in the first trials of an input near vref, about 1 nA flows into top: the gate current of the input PMOS pair while it integrates with its tail at vdd (0.9 nA at top = 0 in a DC run at fast_hot, against 0.17 nA at 0.5 V), and the subthreshold current of the top reset NMOS from vcm (1 nA at top = 0, 0.1 nA at 0.1 V). The comparator kept its first stage on for the whole 500 ns clk phase, so the pair leaked for most of the conversion. Stacking the reset NMOS alone, and a clk phase of 20 ns alone, took 0.26 mV and 0.65 mV off the error before the last decision. Neither change by itself was enough, which is why the stacked NMOS tried before left the codes unchanged.
+- Dynamic. At each clk edge the first stage lifted top and ref by about 13 mV at fast_hot, mostly from the turn-on of the 6 um PMOS pair. top and ref take this through different impedances (plates behind their PMOS or NMOS drivers and the vref pin against Cr behind its NMOS copies), so during the 0.4 ns of integration top moved 1 to 3.5 mV more than ref at trial 254 and 0.5 to 2 mV more at trial 128.
+
+The fix is in the comparator and the reset switches:
+
+- The comparator ends its own integration. An AOI gate sees when the SR latch agrees with the second stage, and done_b then holds both stages in reset until clk falls. The first stage is now on for 2.5 to 5 ns a decision instead of 500 ns.
+- The latch outputs drive the SR latch (now NAND-based, cleared by en) through two equal inverters. The NOR latch loaded latch_p and latch_n differently depending on the held decision, which showed up as decisions that depended on the one before.
+- The input PMOS pair is 3 um wide instead of 6 um, so its turn-on kick roughly offsets that of the NMOS pair.
+- Each reset NMOS of top and ref is a stack of two minimum-length devices. No port of any block changed.
+
+Attempts, each on the schematic with the dac_kick conversions run directly by ngspice in a scratch folder (decisions of plus and minus 0.9 mV at the top plate, ten conversions at trials 128 and 254):
+
+- A rhigh resistor in each tail (about 23 kOhm) slowed integration to 2 ns at fast_hot and cut the mean differential kick to 0.16 mV there, but degenerated the pairs. cmp_decide at slow_cold rose to 9.4 ns at 0.3 V common mode, and at typical 3 of 10 quarter-LSB decisions came out wrong while fn_p and fn_n had already split the right way.
+- A fixed 20 to 80 ns reset window from a starved inverter chain cut the leakage, but its slow edge let ngspice flip the held latch between steps, so the window now comes from the decision itself.
+- With the resistor in the PMOS tail alone, fast_hot and typical decided every quarter-LSB residue right, and slow_cold missed 3 of 10 with an inverted response to inputs of 0.25 mV at a common mode of 0.52 V.
