@@ -70,3 +70,21 @@ Attempts, each on the schematic with the dac_kick conversions run directly by ng
 - A rhigh resistor in each tail (about 23 kOhm) slowed integration to 2 ns at fast_hot and cut the mean differential kick to 0.16 mV there, but degenerated the pairs. cmp_decide at slow_cold rose to 9.4 ns at 0.3 V common mode, and at typical 3 of 10 quarter-LSB decisions came out wrong while fn_p and fn_n had already split the right way.
 - A fixed 20 to 80 ns reset window from a starved inverter chain cut the leakage, but its slow edge let ngspice flip the held latch between steps, so the window now comes from the decision itself.
 - With the resistor in the PMOS tail alone, fast_hot and typical decided every quarter-LSB residue right, and slow_cold missed 3 of 10 with an inverted response to inputs of 0.25 mV at a common mode of 0.52 V.
+
+Runs on the schematic after the fix, each one bench at one corner with `signoff sim`:
+
+| Bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| adc_dc, code_error_lsb | 0 | 0 | 0 |
+| adc_wake, code_error_lsb | 0 | 0 | 0 |
+| dac_kick, kick_errors | 0 | 0 | 1 |
+| dac_kick, kick_lsb (mean over the first ns) | 0.045 | 0.012 | 0.116 |
+| cmp_decide, decide_ns | | 2.16 | |
+| cmp_noise, noise_uv | 369 | not valid | |
+| adc_sleep, sleep_ua | | | 0.191 |
+
+Still open:
+
+- dac_kick at fast_hot decides the quarter-LSB residue below trial 254 after the walk wrongly. Its residue is -0.52 mV against an ideal -0.88 mV, so 0.36 mV of static error remains, and the kick adds 0.45 mV in the same direction.
+- dac_decide at slow_cold decided the -0.9 mV residue at trial 128 as a 1, so decide_slow_cold gave no value. The same residue was decided wrongly in 1 or 2 of 10 slow_cold decisions with every comparator variant tried, the first converter's included, while the comparator alone decides 0.25 mV right at slow_cold.
+- cmp_noise holds the first stage at its integration point in an operating point with clk high. The decision-done gate now resets the comparator in that operating point, and the estimate at slow_cold (2.7e7 uV) is not valid. The bench must hold done_b high.
