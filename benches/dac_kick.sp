@@ -78,7 +78,7 @@ let index = 0
 while index < 16
   let read_at = edges[index] + 0.9u
   meas tran level find v(cmp) at=$&read_at > /dev/null
-  let decision = level > trip
+  let decision = level gt trip
   if decision ne expected[index]
     let kick_errors = kick_errors + 1
     let failed_at_us = edges[index]*1e6
@@ -106,7 +106,7 @@ while index < 4
   meas tran mean_diff avg difference from=$&edge to=$&window_end > /dev/null
   let kick_mv = mean_diff*1e3 - residue_mv
   print residue_mv kick_mv
-  if abs(kick_mv) > kick_lsb*lsb_mv
+  if abs(kick_mv) gt kick_lsb*lsb_mv
     let kick_lsb = abs(kick_mv)/lsb_mv
   end
   let index = index + 1

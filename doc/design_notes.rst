@@ -73,15 +73,17 @@ Attempts, each on the schematic with the dac_kick conversions run directly by ng
 
 Runs on the schematic after the fix, each one bench at one corner with `signoff sim`:
 
-| Bench | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| adc_dc, code_error_lsb | 0 | 0 | 0 |
-| adc_wake, code_error_lsb | 0 | 0 | 0 |
-| dac_kick, kick_errors | 0 | 0 | 1 |
-| dac_kick, kick_lsb (mean over the first ns) | 0.045 | 0.012 | 0.116 |
-| cmp_decide, decide_ns | | 2.16 | |
-| cmp_noise, noise_uv | 369 | not valid | |
-| adc_sleep, sleep_ua | | | 0.191 |
+=============================================  =======  =========  ========
+Bench and figure                               typical  slow_cold  fast_hot
+=============================================  =======  =========  ========
+adc_dc, code_error_lsb                         0        0          0
+adc_wake, code_error_lsb                       0        0          0
+dac_kick, kick_errors                          0        0          1
+dac_kick, kick_lsb (mean over the first ns)    0.045    0.012      0.116
+cmp_decide, decide_ns                                   2.16
+cmp_noise, noise_uv                            369      not valid
+adc_sleep, sleep_ua                                                0.191
+=============================================  =======  =========  ========
 
 Still open:
 
