@@ -38,6 +38,11 @@ rhold_fn hold_f xdut.fn_n {rhold} noisy=0
 rhold_gp hold_g xdut.gp_p {rhold} noisy=0
 rhold_gn hold_g xdut.gp_n {rhold} noisy=0
 
+* The decision-done latch has two stable states with clk held high. done_b is held high so
+* that both stages stay in their integration phase.
+vhold_done hold_done 0 {vdd}
+rhold_done hold_done xdut.done_b {rhold} noisy=0
+
 .tran 0.02n 130n
 
 .control
