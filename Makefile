@@ -54,7 +54,7 @@ check: build test rules
 # recorded and the rest still run, so that one log holds every crossing. Each run
 # keeps its own folder, because the summary line shortens long lists of figures.
 CROSSINGS := ff_low_hot slow_cold_bcs fast_hot_wcs
-CROSSING_BENCHES := cmp_decide dac_decide dac_transfer adc_sleep vcm_wake
+CROSSING_BENCHES := cmp_decide dac_decide dac_kick dac_transfer adc_sleep vcm_wake
 
 crossings: build
 	rm -rf build/crossings build/crossings.log build/crossings.failed
