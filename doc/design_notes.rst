@@ -48,7 +48,7 @@ adc_power runs the core with the logic as the kit's standard cells from the synt
 High inputs one code low at fast_hot
 ------------------------------------
 
-With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept. The dc_codes and first_conversion rows, at most 1 LSB, are met at fast_hot, but the plan's budget of 0.5 LSB is not, and the cause is open.
+With the reference plate fix, adc_dc at fast_hot still reads the inputs at codes 186 and 203 (and above) one code low, and adc_wake reads code 253 as 252. Typical and slow_cold read every input right. The error grows with the input, which points at leakage while top sits far below vcm in the first trials. The top and ref reset NMOS devices at half width (before the reference plate fix) and as stacks of two (after it) were each tried in one run at fast_hot and left those codes unchanged, so neither was kept then. The cause was found later and is in the note on the comparator kick and top leakage below. The stacked devices are now kept together with the comparator change.
 
 Bridge weight on the first extraction
 -------------------------------------
@@ -122,4 +122,17 @@ Still open:
 
 - dac_kick at fast_hot decides the quarter-LSB residue below trial 254 after the walk wrongly. Its residue is -0.52 mV against an ideal -0.88 mV, so 0.36 mV of static error remains, and the kick adds 0.45 mV in the same direction.
 - dac_decide at slow_cold decided the -0.9 mV residue at trial 128 as a 1, so decide_slow_cold gave no value. The same residue was decided wrongly in 1 or 2 of 10 slow_cold decisions with every comparator variant tried, the first converter's included, while the comparator alone decides 0.25 mV right at slow_cold.
-- cmp_noise holds the first stage at its integration point in an operating point with clk high. The decision-done gate now resets the comparator in that operating point, and the estimate at slow_cold (2.7e7 uV) is not valid. The bench must hold done_b high.
+- cmp_noise holds the first stage at its integration point in an operating point with clk high. The decision-done gate now resets the comparator in that operating point, and the estimate at slow_cold (2.7e7 uV) is not valid. The bench now holds done_b high as well, and reads 369, 252 and 491 uV at typical, slow_cold and fast_hot.
+
+Quarter-LSB decisions on the drawn core
+---------------------------------------
+
+On the extracted core with the comparator above, adc_dc read all 16 code centres exactly at typical, slow_cold and fast_hot, and dac_decide at slow_cold decided both quarter-LSB inputs in 2.02 ns. dac_kick still decides one residue wrongly at slow_cold, the input a quarter LSB above trial 128, which leaves -0.41 mV between top and ref before the edge and is decided as a 1. Typical and fast_hot have no wrong decision (kick_lsb 0.041 and 0.097).
+
+The residue pairs of the extraction are centred near +0.4 mV rather than on zero, which uses up half of the quarter-LSB margin. The first drawing coupled rst 0.78 fF to ref and 0.23 fF to top in top_switch, where ref's track ran beside rst over the whole cell and the top-plate lines landed on the tracks over the rst inverter. These attempts were made on the drawn core, each with `signoff sim` at slow_cold:
+
+- The top-plate lines now land left of the devices, top_lsb's track stops short of them, and rst no longer crosses top or ref. The extraction then holds 0.19 fF from rst to top and 0.43 fF to ref, with top_lsb to ref at 0.07 fF. dac_decide decided both inputs (+1.28 and -0.39 mV) and dac_kick kept its one wrong decision. This layout is the one drawn.
+- rst_b beside rst below top and ref, so that their opposite edges reach both alike, centred the pair (+0.82 and -0.84 mV in dac_decide), yet the -0.84 mV input was then decided as a 1, and dac_decide gave no figure. The layout was taken back.
+- A decision-done gate that also waits for the losing latch node to fall changed nothing in that case, so it was not kept.
+
+The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stays open at slow_cold with one wrong decision in sixteen.

@@ -54,7 +54,7 @@ Simulation of the whole converter found one fault that the review did not, and t
      - Larger plate drivers, and Cr's bottom plate held through copies of the plate drivers so that ref lags as top does.
      - adc_dc at every corner (dc_codes row), adc_wake.
 
-This change was simulated but has not had an independent review.
+This change was simulated first and is reviewed with the later changes below.
 
 Cases that held
 ---------------
@@ -66,3 +66,67 @@ Cases that held
 * Sleep leakage apart from the latch is far below 1 uA at fast_hot.
 
 Whether the transmission gates conduct enough at mid-rail at slow_cold could not be decided by reading. The dac_transfer bench of the DAC core decides it.
+
+Review of the later changes
+---------------------------
+
+Three later changes were reviewed against the plan and the specification by a reviewer who had no part in them: the reference plate held through copies of the plate drivers, the comparator that ends its own integration (with the input PMOS pair at 3 um and the top and ref reset NMOS devices as stacks of two), and the drawn core with its bridge sized from the extraction. We read the circuits, the design notes, the layout script, scripts/bridge_size.py and the benches, and worked the comparator's done logic by hand through sleep, wake, en falling during a decision and a clk_cmp edge with the previous decision held. We then ran `signoff sim` on the tree of the commit "Trial: comparator kick fix on the drawn core": dac_kick at typical, slow_cold, fast_hot and the fast_hot_wcs crossing, dac_decide at slow_cold and fast_hot_wcs, dac_bridge at slow_cold and fast_hot, and cmp_noise at the three corners. dac_kick, dac_decide and dac_bridge simulate the extracted core, the first two with the schematic comparator. adc_dc, adc_wake and adc_sleep were not run. Four probe decks of our own were run and not kept: a copy of dac_kick at slow_cold whose first input is also a quarter LSB above trial 128; the comparator alone at fast_hot with 1 kOhm and 0.8 pF on each input, bisecting its trip point after a 1 and after a 0; the operating point of cmp_noise's .noise run at typical and fast_hot; and the extracted core at slow_cold tracking a step from code 255 to an input of 0.5 LSB for 1.5 us and for 6 us. Capacitances quoted below are from signoff's extraction of the drawn core in those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix asked
+     - Covered by
+   * - cmp_noise no longer measures the comparator at slow_cold and fast_hot. It printed 2.69e7 uV at slow_cold and 4.78e6 uV at fast_hot (369 uV at typical). At the .noise operating point, with clk held high, the new done latch has two stable states. At fast_hot it settles with done_b at 0 V and held at 1.32 V, so clk_int is low and both tails are off. At typical it settles with done_b high and the figure is sound. The model is to take its noise from this bench at each corner.
+     - high
+     - Hold done_b high for the .noise run as the bench already holds the integration nodes (a noiseless resistor from held to vss, or a .nodeset), and have the deck fail a run whose operating point does not have clk_int high.
+     - comparator_noise row at every corner. The deck should print clk_int at the operating point.
+   * - The quarter-LSB decision at trial 128 fails at slow_cold, a corner of CI, and at the fast_hot_wcs crossing (ff, 1.32 V, 85 C, passives at wcs). In dac_kick the input a quarter LSB above the trial level left -0.444 mV between top and ref 1 ns before the clk_cmp edge at slow_cold, and -0.339 mV at fast_hot_wcs, and each was decided as a 1 (kick_errors = 1, at 6 us). dac_decide at slow_cold decided its own such input right with -0.454 mV, so the decide_slow_cold row now holds by about 10 uV. A copy of the dac_kick deck with the first input also at 128.25 LSB decided -0.441 mV right at 3 us and -0.444 mV wrong at 6 us, so the threshold sits near -0.44 mV whatever the previous decision. The bench's kick figure at slow_cold is under 0.03 mV, because its 0.5 ns window covers a fraction of an integration that lasts 2 to 3 ns there, so the bench does not show what moves the threshold. dac_kick is not among the benches that `make crossings` runs.
+     - high
+     - Find and remove the 0.45 mV by which the comparator on the drawn core favours a 1 at slow_cold (the kick over the whole integration, and the rst coupling in the next row). Measure the kick over the integration time of each corner. Add dac_kick to the crossing benches and keep fast_hot_wcs as a row, or list it with its figure.
+     - dac_kick at the three corners (kick_errors row, see below) and at fast_hot_wcs through signoff/crossings/kolsar.toml.
+   * - The drawn core breaks the rule that top's and ref's reset gates stay identical. The extraction holds 0.78 fF from rst to ref against 0.23 fF from rst to top, and 3.5 fF from rst to top_lsb. Once the gates are off, the rest of rst's fall (0.6 to 0.9 V) moves ref about 0.4 to 0.6 mV further down than top through the extra 0.55 fF, against about 0.86 pF on each node. In dac_kick the two residues of each pair are centred on +0.39 mV at slow_cold, +0.46 mV at typical and +0.57 mV at fast_hot at trial 128, rather than on zero, and that shift uses up half of the quarter-LSB margin in the case above.
+     - medium
+     - Route rst so that its coupling to top and to ref is equal (and small), for example with a vss shield track between rst and the top-plate tracks in top_switch, and check the pair's centre in dac_kick.
+     - dac_kick residue pairs. A row on the centre of the pair could hold it.
+   * - The reference plate copies match top's kick path only while top's plates sit on vss. At trial 254 most of top's plates sit on vref behind 4 um PMOS drivers driven at 1.0 V of gate drive and behind the 100 Ohm vref source, while Cr's plate still sits behind 6 um of NMOS at full vdd gate drive. dac_kick reads the kick at trial 254 as 0.368 and 0.419 mV at typical (0.107 LSB), 0.454 and 0.519 mV at fast_hot (0.133 LSB) and 0.553 mV at fast_hot_wcs (0.141 LSB), against 0.11 to 0.18 mV at trial 128. That misses the plan's budget of 0.1 LSB at every code state and corner. At fast_hot the input a quarter LSB above trial 254 left -0.111 mV before the edge and a kick of +0.519 mV on top of it, so its right decision no longer rests on the residue.
+     - medium
+     - Bring the kick at trial 254 under 0.1 LSB at every corner, for example by decoupling vref on the core so that its source resistance leaves top's kick path, or by holding part of Cr's plate at vref through PMOS copies so that ref lags as top does at both ends of the code. Hold the kick to the budget in a project row.
+     - dac_kick (kick_lsb) at the three corners and at fast_hot_wcs.
+   * - dac_kick gates nothing. No row in signoff/kolsar.toml reads kick_errors or kick_lsb, so a wrong quarter-LSB decision at trial 128 or 254 passes CI at every corner. benches/dac_kick.sp.orig, a leftover of the bench before its comparisons were rewritten with gt, is committed beside it.
+     - medium
+     - Add project rows for kick_errors (at most 0) and kick_lsb (at most 0.1 LSB) and remove the .orig file.
+     - CI, once the rows exist.
+   * - The input PMOS pair at 3 um raised the comparator's noise estimate at typical from 307 uV to 369 uV (PMOS pair), above the plan's 0.3 mV. The SNDR budget of 48.5 dB was set with 0.3 mV.
+     - low
+     - Recompute the SNDR budget with the new figures once cmp_noise reads right at every corner, or restore the pair's transconductance in another way than its width.
+     - sndr row through the model.
+   * - adc_sleep checks latch_p, latch_n, cmp and out_bar only. The done latch (held, done_b) and the nodes set_b, clear_b and decided are new and are not read, so the bench's check that every latch sits at a rail in sleep no longer covers every latch. By hand they are at rails with en low, but no run shows it.
+     - low
+     - Add held, done_b, set_b, clear_b and decided to the nodes that adc_sleep checks.
+     - sleep_current row at fast_hot.
+   * - The inverter that makes en_bar (xen_p, xen_n) now drives nothing, since the NOR latch that used it is gone.
+     - low
+     - Remove it.
+     - Reading.
+   * - The design notes lack the entry that the comparator change names for its case ("Comparator kick and top leakage near full scale at fast_hot"). The entry "High inputs one code low at fast_hot" still says that stacked reset NMOS devices were tried and not kept, while top_switch and the layout now have them.
+     - low
+     - Bring the note onto the tree with the change and update the older entry.
+     - Reading.
+
+Cases that held
+---------------
+
+* The done logic cannot lock. held and done_b form a latch that only clk low releases, so done_b is high again at every falling clk_cmp edge whatever the stages did.
+* A clk_cmp edge with the previous decision held does not fire done. decided needs latch_p or latch_n high, and both sit at vss while the second stage is in reset. A decision equal to the held one ends at the first inverter crossing, and an opposite one only once the SR latch has flipped.
+* A metastable second stage does not end the phase early. With latch_p and latch_n both above the inverters' threshold, set_b and clear_b are both low, out and out_bar are both high, and decided stays low until the stage resolves.
+* With en low every node of the done logic and the SR latch is set (out low, out_bar, set_b, clear_b, done_b high, held and decided low), from power-up and after en falls during a decision.
+* The decision is held until the register samples it. After the reset set_b and clear_b are both high and only en clears the NAND latch.
+* The comparator alone at fast_hot trips at -1.8 uV after a 1 and at -7.2 uV after a 0, so the order of decisions moves its threshold by 5.4 uV, far below its noise. cmp_offset starts every decision from a cleared latch and so measures only the second case.
+* The noise estimate's method still applies to a stage that resets after the decision, once its operating point is right. In cmp_noise's transient both pairs' intermediate nodes reach mid-supply before the reset at every corner (integration times of 0.89 and 0.95 ns at typical, 1.87 and 2.99 ns at slow_cold, 0.51 and 0.48 ns at fast_hot), so the integration time that sets the noise bandwidth is unchanged.
+* The stacked reset NMOS devices settle top and ref. On the extracted core at slow_cold behind 1 kOhm, after a step from code 255 to an input of 0.5 LSB, top minus ref held after 1.5 us of tracking differs from that after 6 us by 4e-5 LSB.
+* Top and top_lsb are kept off the bottom-plate lines. The extraction holds 3.9, 1.9, 0.9, 0.48 and 0.48 fF from bm3, bm2, bm1, bm0 and bs to top, about 0.48 fF per unit, which scales with each bit and is a gain term. The one path out of proportion is 0.11 fF from bl2 to top, 0.04 LSB on that bit. top_lsb takes 3.5 fF from rst, a code-independent offset, and top and ref share 22.4 fF, which attenuates the residue by about 5%.
+* bridge_size.py counts every capacitance on top_lsb but that to top as Cp, including the 7.4 fF to the LSB bottom plates, which matches the total that the formula needs. dac_bridge on the extraction read -0.032 LSB at slow_cold (wcs) and +0.027 LSB at fast_hot (bcs), centred within the 0.05 LSB row. The bridge's own mismatch (0.18% for its area) moves each carry of 16 codes by about 0.025 LSB, small against the random DNL of the plan.
