@@ -33,6 +33,7 @@ ccmp cmp 0 5f
 .tran 20n 20u
 .control
 save i(vdd) i(vref_source) v(xcore.xcmp.latch_p) v(xcore.xcmp.latch_n) v(cmp) v(xcore.xcmp.out_bar) v(vdd)
+save v(xcore.xcmp.set_b) v(xcore.xcmp.clear_b) v(xcore.xcmp.decided) v(xcore.xcmp.held) v(xcore.xcmp.done_b)
 run
 meas tran ivdd avg i(vdd) from=15u to=20u
 meas tran ivref avg i(vref_source) from=15u to=20u
@@ -41,7 +42,7 @@ meas tran supply find v(vdd) at=20u
 
 * LATCHES AT A RAIL
 let latch_mid = 0
-foreach node xcore.xcmp.latch_p xcore.xcmp.latch_n cmp xcore.xcmp.out_bar
+foreach node xcore.xcmp.latch_p xcore.xcmp.latch_n cmp xcore.xcmp.out_bar xcore.xcmp.set_b xcore.xcmp.clear_b xcore.xcmp.decided xcore.xcmp.held xcore.xcmp.done_b
   meas tran level_last find v($node) at=20u
   if level_last > 0.2*supply and level_last < 0.8*supply
     let latch_mid = latch_mid + 1

@@ -130,3 +130,13 @@ Cases that held
 * The stacked reset NMOS devices settle top and ref. On the extracted core at slow_cold behind 1 kOhm, after a step from code 255 to an input of 0.5 LSB, top minus ref held after 1.5 us of tracking differs from that after 6 us by 4e-5 LSB.
 * Top and top_lsb are kept off the bottom-plate lines. The extraction holds 3.9, 1.9, 0.9, 0.48 and 0.48 fF from bm3, bm2, bm1, bm0 and bs to top, about 0.48 fF per unit, which scales with each bit and is a gain term. The one path out of proportion is 0.11 fF from bl2 to top, 0.04 LSB on that bit. top_lsb takes 3.5 fF from rst, a code-independent offset, and top and ref share 22.4 fF, which attenuates the residue by about 5%.
 * bridge_size.py counts every capacitance on top_lsb but that to top as Cp, including the 7.4 fF to the LSB bottom plates, which matches the total that the formula needs. dac_bridge on the extraction read -0.032 LSB at slow_cold (wcs) and +0.027 LSB at fast_hot (bcs), centred within the 0.05 LSB row. The bridge's own mismatch (0.18% for its area) moves each carry of 16 codes by about 0.025 LSB, small against the random DNL of the plan.
+
+After this review the findings were taken up as follows, each checked with `signoff sim` at the corners named:
+
+* cmp_noise holds done_b high through a noiseless resistor in its .noise operating point, as it holds the integration nodes, and reads 369, 252 and 491 uV at typical, slow_cold and fast_hot. The deck does not yet print clk_int at the operating point.
+* The quarter-LSB decision at slow_cold is still open. The rst coupling was lowered to 0.19 fF to top and 0.43 fF to ref, and an order of the tracks that centred the residue pair moved the threshold with it, so dac_decide then failed and that order was taken back (design notes, quarter-LSB decisions on the drawn core). kick_decisions is a row of signoff/kolsar.toml and is listed in signoff/pending at slow_cold. dac_kick is among the benches of `make crossings`. The kick is still averaged over the first 0.5 ns.
+* The kick at trial 254 reads 0.097 LSB at fast_hot and 0.041 LSB at typical on the drawn core as drawn now. Neither vref decoupling nor PMOS copies on Cr's plate was tried, and kick_lsb has no row.
+* benches/dac_kick.sp.orig was never on the main tree.
+* The noise estimate at typical stays at 369 uV, above the 0.3 mV of the SNDR budget. The budget is to be recomputed with the model.
+* adc_sleep now also checks held, done_b, set_b, clear_b and decided, and read 0.189 uA with every node at a rail at fast_hot. The unused en_bar inverter is removed.
+* The design note on the comparator kick is on the tree, and the older note on high codes at fast_hot says where its cause was found.
