@@ -34,6 +34,8 @@ xgate_nb gate_mid en gate_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.2
 xgate_nc gate_low done_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xclk_p clk_int clk_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xclk_n clk_int clk_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xen_p en_bar en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xen_n en_bar en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
 * FIRST STAGE, NMOS PAIR
 * fn_p falls faster when inp is above inn

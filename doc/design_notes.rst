@@ -134,5 +134,8 @@ The residue pairs of the extraction are centred near +0.4 mV rather than on zero
 - The top-plate lines now land left of the devices, top_lsb's track stops short of them, and rst no longer crosses top or ref. The extraction then holds 0.19 fF from rst to top and 0.43 fF to ref, with top_lsb to ref at 0.07 fF. dac_decide decided both inputs (+1.28 and -0.39 mV) and dac_kick kept its one wrong decision. This layout is the one drawn.
 - rst_b beside rst below top and ref, so that their opposite edges reach both alike, centred the pair (+0.82 and -0.84 mV in dac_decide), yet the -0.84 mV input was then decided as a 1, and dac_decide gave no figure. The layout was taken back.
 - A decision-done gate that also waits for the losing latch node to fall changed nothing in that case, so it was not kept.
+- Cr's plate held by two NMOS copies instead of three, and by one, let dac_decide decide both inputs (2.11 and 2.40 ns), but dac_kick at slow_cold then made two wrong decisions instead of one, so three were kept.
+
+The decision at slow_cold sits within about 10 uV of the comparator's threshold in the core. A CI run in which the comparator's unused en_bar inverter had been removed decided dac_decide's -0.39 mV input as a 1, and decide_slow_cold gave no figure, while the same run with the inverter in place decides it in 2.02 ns. The inverter is therefore kept, and the margin of this row is not yet what a design review would want.
 
 The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stays open at slow_cold with one wrong decision in sixteen.

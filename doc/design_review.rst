@@ -138,5 +138,6 @@ After this review the findings were taken up as follows, each checked with `sign
 * The kick at trial 254 reads 0.097 LSB at fast_hot and 0.041 LSB at typical on the drawn core as drawn now. Neither vref decoupling nor PMOS copies on Cr's plate was tried, and kick_lsb has no row.
 * benches/dac_kick.sp.orig was never on the main tree.
 * The noise estimate at typical stays at 369 uV, above the 0.3 mV of the SNDR budget. The budget is to be recomputed with the model.
-* adc_sleep now also checks held, done_b, set_b, clear_b and decided, and read 0.189 uA with every node at a rail at fast_hot. The unused en_bar inverter is removed.
+* adc_sleep now also checks held, done_b, set_b, clear_b and decided, and read 0.189 uA with every node at a rail at fast_hot.
+* The unused en_bar inverter stays. Without it, the load on en changes so little that only the quarter-LSB decision at slow_cold, which sits within about 10 uV of its threshold, can notice, and CI's dac_decide at slow_cold then decided that input as a 1 and gave no figure. The same run with the inverter restored decided it in 2.02 ns. This margin is the open fault of the second row above.
 * The design note on the comparator kick is on the tree, and the older note on high codes at fast_hot says where its cause was found.

@@ -18,14 +18,28 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 | Block | File | Function |
 |---|---|---|
 | sample_switch | circuits/sample_switch.spice | Transmission gate from vin to the bottom-plate bus vs |
-| dac_switch | circuits/dac_switch.spice | Drives one bottom plate to vs, vref or vss |
+| dac_switch | circuits/dac_switch.spice | Drives one bottom plate to vs, vref or vss, break before make |
 | cdac | circuits/cdac.spice | Split capacitor array, bridge Cb and reference capacitor Cr, whose bottom plate br is held by copies of the plate drivers |
-| top_switch | circuits/top_switch.spice | Resets top and ref to vcm and top_lsb to vss |
-| dac | circuits/dac.spice | cdac, nine dac_switch and top_switch |
+| top_switch | circuits/top_switch.spice | Resets top and ref to vcm through stacked NMOS and PMOS, and top_lsb to vss |
+| dac | circuits/dac.spice, layout/dac.py | cdac, nine dac_switch, the reference-plate drivers and top_switch, drawn and extracted |
 | vcm_gen | circuits/vcm_gen.spice | rhigh divider at vref/2 with 10 pF of MOS decoupling and a fast-start leg |
-| comparator | circuits/comparator.spice | Double-tail dynamic comparator with an SR latch |
+| comparator | circuits/comparator.spice | Double-tail dynamic comparator that ends its own integration once its SR latch holds the decision |
 | kolsar_core | circuits/kolsar_core.spice | The analog top level |
 | sar_logic | rtl/sar_logic.sv | Sequencer and successive-approximation register |
+
+## Layout
+
+The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`.
+
+![DAC core](doc/dac_layout.png)
+
+- The array holds 50 units of 5.5 um on a 10 um pitch, inside a ring of 46 dummy units whose plates are tied to vss. The LSB side (four columns) sits left of the bridge column, and the MSB side (nine columns) right of it. The MSB units and Cr's 17 units share the MSB side in interleaved columns, with the MSB bits in a common-centroid pattern.
+- Each column's top plates are joined by a topmetal2 strap. The straps of top_lsb, top and ref end on three bars above the array (top_lsb 15 um below top, ref 9 um above it) and drop to top_switch on topmetal2 lines 12 um apart in the order top_lsb, top, ref. Coupling from top_lsb to ref moves ref with the LSB code, and coupling from top_lsb to top adds to the bridge, so both are kept small (0.07 fF and 2.1 fF in the extraction).
+- Every bottom plate drops through a via stack to a metal3 track under its own column. The tracks end on metal4 buses below the array, so no bottom-plate line runs under a top-plate strap.
+- The switches sit in three rows below the buses: top_switch with d7 to d5, d4 with the sample unit's switch and d3, and d2 to d0 with the reference-plate drivers. The rows are joined at their left ends, and the plate lines of the two lower rows rise to the buses on metal5.
+- The bridge is sized from the extraction by scripts/bridge_size.py, as Cb = (16 Cu + Cp)/15 less the wiring from top_lsb to top.
+
+signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
 
 ## Results
 
@@ -48,9 +62,9 @@ Every row that is not met, and every part not built yet, is listed in `signoff/p
 
 ## Use
 
-`make sim` builds the logic and converts the 16 DC inputs at the typical corner, printing the codes. `make check` is the test command: it builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`.
+`make build` compiles the logic, writes its gate-level netlist and draws the DAC core. `make sim` converts the 16 DC inputs at the typical corner and prints the codes. `make rules` runs scripts/layout_rules.py on the drawn core. `make check` is the test command: it builds everything from source, runs the project's own tests and the rule script, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`. `make crossings` runs the shortest bench of each block at the corner crossings, outside CI.
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3, for the layout script) and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
 
 ## Notes
 
