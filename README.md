@@ -43,22 +43,54 @@ signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, ext
 
 ## Results
 
-All figures below come from one `signoff run signoff/kolsar.toml` in a clean clone at the commit "Hold the reference plate through copies of the plate drivers" (CI run of 2026-12-24). Every figure is from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built yet.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Keep the comparator's en_bar inverter, drop the stretch row from the pending list and record the slow_cold margin" (2026-12-25). In every bench of signoff/kolsar.toml the DAC core is its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's buffers are schematics. No figure comes from the model, which is not built yet.
 
-| Row | Limit | typical | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| 16 DC inputs, worst code error (adc_dc) | at most 1 LSB | 0 | 0 | 1 | schematic |
-| First conversion after sleep, codes 19, 136, 253 (adc_wake) | at most 1 LSB | 0 | 0 | 1 | schematic |
-| Quarter-LSB decision time, DAC core with comparator (dac_decide) | at most 10 ns | | 1.67 ns | | schematic (the DAC is not drawn yet) |
-| Sleep current of the analog blocks (adc_sleep) | at most 1 uA | | | 0.176 uA | schematic |
-| Total power at 100 kS/s (adc_power) | at most 5 uW | not measured | | | the gate-level run stops early |
-| Comparator offset, sigma of 30 samples (cmp_offset) | reported | 7.9 mV | 8.2 mV at worst over the corners | | schematic |
-| Comparator noise, estimate from .noise (cmp_noise) | reported | 307 uV | 215 to 406 uV over the corners | | schematic |
-| DNL, INL and SNDR | 0.5 LSB, 1 LSB, 46 dB | not measured | | | the model is not built yet |
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 |
+| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 |
+| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.02 ns | |
+| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.15 uW | | |
+| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.190 uA |
+| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.001 | 0.007 | 0.011 |
+| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | **1** | 0 |
+| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.8 mV | 7.4 mV |
+| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0 | 0.1 | 0 |
+| Comparator offset before trim, sigma of 30 samples (reported) | none | 8.6 mV | 8.2 mV | 8.5 mV |
+| Comparator noise, estimate from .noise (reported) | none | 369 uV | 252 uV | 491 uV |
+| DNL, INL, SNDR, model agreement | 0.5 LSB, 1 LSB, 46 dB, 1 LSB | not measured | | |
 
-At fast_hot the inputs at codes 186 and above, and code 253 after a wake, come out one code low. The row holds, but the plan's budget of 0.5 LSB does not, and the cause is open (see the design notes). The same runs print the figures the design review asked for. top_lsb stays within -0.114 and 0.825 V at every corner, where the negative extreme is a dip of a few nanoseconds while a plate floats between its drivers (held levels stay within -0.03 and 0.87 V in dac_transfer). vcm sits between 0.492 and 0.496 V at every sampling instant, at most 5.3 uV at each wake, and the first done comes 17.5 us after en rises.
+signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 34,165 um2, and its planted layout fault is caught. signoff/kolsar.toml ends SIGNOFF OPEN: kick_decisions at slow_cold and the rows of the model, the logic bench and the flow are in `signoff/pending`. One of the 90 runs of cmp_offset (fast_hot, sample 16) stopped with a time step too small, so the reported offset at fast_hot is the sigma of 29 samples.
 
-Every row that is not met, and every part not built yet, is listed in `signoff/pending`.
+At slow_cold the quarter-LSB decision sits within about 10 uV of the comparator's threshold in the core. dac_decide decides its -0.39 mV input right, but dac_kick decides its -0.41 mV input at trial 128 as a 1. The design notes hold the attempts made on it. The same runs print the figures the design review asked for. top_lsb stays within -0.33 and 0.80 V in adc_dc, where the negative extreme is a dip of a few nanoseconds right after sampling ends (held levels stay within -0.03 and 0.88 V in dac_transfer), and vcm sits within 7.4 mV of vref/2 at each first sampling instant.
+
+### Power
+
+Total power is measured at typical as the sum of two transistor runs at the same corner, because the converter with its gate-level logic stops in ngspice at a clock edge. The first run converts code 136 with the co-simulated logic and averages the current from vdd and from vref over two conversions at 100 kS/s, after one settling conversion. The logic's kit output buffers draw from their own supply, which is not counted. The second run is the synthesised logic on the kit's standard cells with a 2 fF wire estimate on every net, driven by the same clock instants with 0.5 ns edges, by the same enable and by the first run's comparator output, and loaded by copies of the core's input stages on their own supply. Its power, with what the clock and comparator sources deliver, is taken under trap and under gear (reltol=1e-4 and a 5 ns step), and the larger is added. Each logic run must return the first run's code.
+
+| Part | uW |
+|---|---|
+| Core from vdd | 0.456 |
+| vref (mostly the vcm_gen divider) | 0.697 |
+| Logic, trap (gear: 0.982) | 0.992 |
+| Total | 2.145 |
+
+### Corner crossings
+
+`make crossings` ran each block's shortest bench once at the crossings, at the commit "Run dac_kick at the corner crossings too" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
+
+| Bench | ff_low_hot | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|
+| cmp_decide, worst decision time over 0.3 to 0.8 V | 1.08 ns | 1.99 ns | 0.79 ns |
+| dac_decide, decide_ns | 0.99 ns | 1.83 ns | 0.79 ns |
+| dac_kick, wrong decisions | 0 | **1** | **2** |
+| dac_transfer, transition error / carry DNL | 0.12 / 0.06 LSB | 0.15 / 0.02 LSB | 0.14 / 0.03 LSB |
+| dac_transfer, vs settling | 0.013 LSB | 0.003 LSB | 0.015 LSB |
+| adc_sleep, sleep_ua | 0.164 | 0.0003 | 0.190 |
+| vcm_wake, vcm against vref/2 | 6.1 mV | 5.9 mV | 5.5 mV |
+| dac_bridge, bridge error | 0.011 LSB | 0.011 LSB | 0.007 LSB |
+
+Every break-before-make gap of dac_transfer is positive at the crossings, and every latch sits at a rail in sleep. dac_kick misses at slow_cold_bcs and fast_hot_wcs, which is the open kick_decisions fault and stands in `signoff/pending`.
 
 ## Use
 
@@ -68,10 +100,10 @@ The project needs `signoff`, the sign-off command of this machine, together with
 
 ## Notes
 
-The comparator's offset is reported before any trim and is not bound. Its noise is an estimate from a .noise run of each input pair held at the operating point of its integration phase, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The comparator's offset is reported before any trim and is not bound. Its noise is an estimate from a .noise run of each input pair held at the operating point of its integration phase, with the decision-done latch held open, since ngspice has no periodic noise analysis and its devices are silent in transient. At typical it is 369 uV, above the 0.3 mV of the plan's SNDR budget.
 
 No feedback amplifier or self-biased block is present. The comparator is dynamic, vcm_gen is a switched resistor divider and every switch is driven from the logic, so no stability or start-up row applies.
 
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, makes a virtual environment with the packages of requirements.txt, and runs `make check`. Its runs in a clean clone with an empty HOME took 10 min 54 s and 12 min 50 s of wall time on 8 cores. The three longest simulations were adc_dc at slow_cold (759 s), at typical (697 s) and at fast_hot (687 s), each on one thread.
+`.ci/run` installs Debian's python3-venv and make, makes a virtual environment with the packages of requirements.txt (numpy, pytest, klayout), and runs `make check`. The run of the results above took 21 min 52 s of wall time on 8 cores. The three longest simulations were adc_dc at slow_cold (about 1180 s), adc_power at typical (about 1030 s) and adc_dc at typical (about 1010 s), each on one thread.
