@@ -139,3 +139,18 @@ The residue pairs of the extraction are centred near +0.4 mV rather than on zero
 The decision at slow_cold sits within about 10 uV of the comparator's threshold in the core. A CI run in which the comparator's unused en_bar inverter had been removed decided dac_decide's -0.39 mV input as a 1, and decide_slow_cold gave no figure, while the same run with the inverter in place decides it in 2.02 ns. The inverter is therefore kept, and the margin of this row is not yet what a design review would want.
 
 The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stays open at slow_cold with one wrong decision in sixteen.
+
+Gate-level reset run a cycle off the RTL
+----------------------------------------
+
+The first reset test raised en for its second wake exactly on a rising clk edge. Icarus then ordered the edge and en one way for the RTL and the other way for the gate-level netlist, and after that wake the gate-level outputs ran one cycle behind the RTL's. Neither order is wrong for an en that meets the edge at the same instant, so the test now raises en 250 ns after the edge. The logic bench also compares a signature of the outputs of the two runs, sampled 1 ns after every clk edge, and fails when they differ, so a gate-level run that no longer follows the RTL is not counted as a pass.
+
+Model noise at code edges
+-------------------------
+
+Without a parameter file the model still adds the kT/C noise of top, top_lsb and ref at 300 K, so it is not exactly the ideal converter. In a run of the logic testbench with 5000 random inputs spread over whole codes (not kept), 23 inputs converted to the code beside their own, all within 0.07 LSB of a code edge. The random inputs of the bench now keep 0.2 LSB from an edge, and the code centres are not affected.
+
+Register left out of the clear in RTL simulation
+------------------------------------------------
+
+Leaving result_valid out of the asynchronous clear of sar_logic (the planted logic fault) does not show in the reset test on the RTL. At the first clock edge awake is still unknown, and Icarus takes the else branch of ``if (!awake)``, which clears result_valid by chance. The synthesised netlist has no reset on that flip-flop, and done is unknown after the first wake there, so the reset test runs both netlists. On the RTL the logic bench catches the fault after a sleep that begins in cycle 0 while done is high, because done then rises again at the next wake for the cleared register.
