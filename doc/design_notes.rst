@@ -148,7 +148,7 @@ The first reset test raised en for its second wake exactly on a rising clk edge.
 Model noise at code edges
 -------------------------
 
-Without a parameter file the model still adds the kT/C noise of top, top_lsb and ref at 300 K, so it is not exactly the ideal converter. In a run of the logic testbench with 5000 random inputs spread over whole codes (not kept), 23 inputs converted to the code beside their own, all within 0.07 LSB of a code edge. The random inputs of the bench now keep 0.2 LSB from an edge, and the code centres are not affected.
+Without a parameter file the model still adds the kT/C noise of top, top_lsb and ref at 300 K, so it is not exactly the ideal converter. In a run of the logic testbench with 5000 random inputs spread over whole codes (not kept), 23 inputs converted to the code beside their own, all within 0.07 LSB of a code edge. The random inputs of the bench now keep 0.2 LSB from an edge, and the code centres are not affected. The model's default temperature was then set to zero, so that without a parameter file it adds no noise and is the ideal converter.
 
 Register left out of the clear in RTL simulation
 ------------------------------------------------

@@ -13,9 +13,9 @@ module kolsar_model (
     localparam real BOLTZMANN = 1.380649e-23;
 
     // PARAMETERS
-    // Capacitances in F, voltages in V, delay in s. The defaults are the ideal array, with the
-    // plan's unit and a bridge that meets (16 Cu + Cp) / 15 exactly. A parameter file given
-    // with +kolsar_params=FILE replaces any of them.
+    // Capacitances in F, voltages in V, delay in s. The defaults are the ideal converter, with
+    // the plan's unit, a bridge that meets (16 Cu + Cp) / 15 exactly and no noise. A parameter
+    // file given with +kolsar_params=FILE replaces any of them.
     real c_msb [3:0];          // bm3 to bm0, the 8, 4, 2 and 1 unit plates of d7 to d4
     real c_lsb [3:0];          // bl3 to bl0, driven by d3 to d0
     real c_sample   = 46e-15;  // cs, samples with the MSB side and then sits at vss
@@ -27,7 +27,7 @@ module kolsar_model (
     real c_ref_par  = 100e-15; // ref to ground
     real vref       = 1.0;
     real vcm        = 0.5;
-    real temperature = 300.15; // K, for the kT/C noise
+    real temperature = 0.0;    // K, for the kT/C noise, which the ideal default leaves out
     real offset     = 0.0;     // comparator offset, referred to top against ref
     real noise      = 0.0;     // comparator noise, rms
     real delay      = 2e-9;    // comparator decision time at a quarter-LSB residue
