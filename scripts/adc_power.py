@@ -60,13 +60,43 @@ def sources(edge):
     return text.replace("EDGE", f"{edge:.9g}")
 
 
+# METERED CORE
+def metered_core(text):
+    """kolsar_core with each block's vdd and vref on ports of their own, and the ports' names."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    if not lines or not lines[0].lower().startswith(".subckt kolsar_core ") or lines[-1].lower() != ".ends":
+        raise MeasurementError("kolsar_core.spice holds no kolsar_core subcircuit")
+    ports = [port for port in lines[0].split()[2:] if port not in ("vdd", "vref")]
+    meters, body = [], []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields[0].lower().startswith("x"):
+            raise MeasurementError(f"kolsar_core holds more than block instances: {line}")
+        block = fields[0][1:]
+        for supply in ("vdd", "vref"):
+            if supply in fields[1:-1]:
+                meters.append(f"{supply}_{block}")
+                fields = [f"{supply}_{block}" if field == supply else field for field in fields]
+        body.append(" ".join(fields))
+    if not any(meter.startswith("vdd_") for meter in meters):
+        raise MeasurementError("no block of kolsar_core draws from vdd")
+    header = ".subckt kolsar_core_metered " + " ".join(ports + meters)
+    return "\n".join([header] + body + [".ends"]) + "\n", ports, meters
+
+
 def core_deck(header, kit_cells, netlist, root, code=CODE):
+    core, ports, meters = metered_core((root / "circuits/kolsar_core.spice").read_text())
+    wiring = {"vin": "vin", "vss": "0"}
+    instance = " ".join(wiring.get(port, port) for port in ports) + " " + " ".join(meters)
+    ammeters = "".join(f"vmeter_{meter} {meter.split('_')[0]} {meter} 0\n" for meter in meters)
+    currents = " ".join(f"i(vmeter_{meter})" for meter in meters)
+    columns = " ".join(f"current_{meter}" for meter in meters)
+    lets = "".join(f"let current_{meter} = i(vmeter_{meter})\n" for meter in meters)
     return f"""KOLSAR adc_power core: converter with co-simulated logic behind kit buffers
 .include "{header}"
 .include "{kit_cells}"
 .include "{netlist}"
-.include "{root}/circuits/kolsar_core.spice"
-.include "sar_logic_cosim.spice"
+{core}.include "sar_logic_cosim.spice"
 {sources(CLOCK_EDGE["core"])}
 * CONVERTER
 vref_source vref_source 0 {{vref}}
@@ -77,19 +107,20 @@ rref vref_source vref 100
 vbuffers vdd_buffers 0 {{vdd}}
 vin vin_source 0 {level(code)}
 rin vin_source vin 1k
-xcore vin vref sample rst clk_cmp cmp_en vcm_en vcm_fast d7 d6 d5 d4 d3 d2 d1 d0 cmp vdd 0 kolsar_core
+* Each block draws its supplies through a zero-volt ammeter.
+{ammeters}xcore {instance} kolsar_core_metered
 xlogic {LOGIC_PORTS} vdd_buffers 0 sar_logic_cosim
 {OUTPUT_LOADS}
 .tran 5n {STOP:.9g}
 .control
-save v(vdd) v(vref_source) v(clk) v(en) v(cmp) v(done) {DOUT} i(vdd) i(vref_source) i(vbuffers)
+save v(vdd) v(vref_source) v(clk) v(en) v(cmp) v(done) {DOUT} i(vdd) i(vref_source) i(vbuffers) {currents}
 run
 set wr_singlescale
 set wr_vecnames
 let vdd_current = -i(vdd)
 let vref_current = -i(vref_source)
 let buffer_current = -i(vbuffers)
-wrdata core.txt v(vdd) v(vref_source) v(clk) v(en) v(cmp) v(done) {DOUT} vdd_current vref_current buffer_current
+{lets}wrdata core.txt v(vdd) v(vref_source) v(clk) v(en) v(cmp) v(done) {DOUT} vdd_current vref_current buffer_current {columns}
 .endc
 .end
 """
@@ -210,12 +241,26 @@ def core_figures(table, vdd):
     time = column(table, "time")
     start, stop = window(table, vdd)
     reference = column(table, "vref_source")[-1]
-    return {
+    printed = {
         "power_core_uw": 1e6 * vdd * average(time, column(table, "vdd_current"), start, stop),
         "power_vref_uw": 1e6 * reference * average(time, column(table, "vref_current"), start, stop),
         "power_buffers_uw": 1e6 * vdd * average(time, column(table, "buffer_current"), start, stop),
         "code": read_code(table, stop + 100e-9, vdd),
-    }, (start, stop)
+    }
+
+    # SPLIT BY BLOCK
+    # The ammeters carry every block current, so their sum must give the supply's total.
+    for supply, level, total in (("vdd", vdd, "power_core_uw"), ("vref", reference, "power_vref_uw")):
+        names = [name for name in table if name.startswith(f"current_{supply}_")]
+        if not names:
+            raise MeasurementError(f"the table has no block currents from {supply}")
+        parts = {name.removeprefix("current_"): 1e6 * level * average(time, column(table, name), start, stop)
+                 for name in names}
+        if abs(sum(parts.values()) - printed[total]) > 0.01 * abs(printed[total]) + 1e-4:
+            raise MeasurementError(f"the blocks draw {sum(parts.values()):.4g} uW from {supply}, "
+                                   f"the supply {printed[total]:.4g} uW")
+        printed.update({f"power_{name}_uw": value for name, value in parts.items()})
+    return printed, (start, stop)
 
 
 def logic_power(table, vdd, start, stop):

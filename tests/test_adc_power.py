@@ -16,15 +16,17 @@ def write_table(path, names, rows):
 
 
 def core_table(path, code=136, dones=(19.5e-6, 29.5e-6, 39.5e-6), vdd_current=1e-6, vref_current=0.2e-6,
-               buffer_current=0.5e-6, stop=40e-6, step=50e-9):
+               buffer_current=0.5e-6, stop=40e-6, step=50e-9, dac_share=0.25):
     names = ["time", "v(vdd)", "v(vref_source)", "v(done)", "vdd_current", "vref_current", "buffer_current"]
+    names += ["current_vdd_dac", "current_vdd_cmp", "current_vref_dac"]
     names += [f"v(dout{bit})" for bit in range(8)]
     rows = []
     for index in range(int(round(stop / step)) + 1):
         t = index * step
         done = VDD if any(rise <= t < rise + 1e-6 for rise in dones) else 0.0
         shown = code if t >= dones[0] else 0
-        rows.append([t, VDD, 1.0, done, vdd_current, vref_current, buffer_current]
+        rows.append([t, VDD, 1.0, done, vdd_current, vref_current, buffer_current,
+                     dac_share * vdd_current, (1 - dac_share) * vdd_current, vref_current]
                     + [VDD * ((shown >> bit) & 1) for bit in range(8)])
     return write_table(path, names, rows)
 
@@ -58,9 +60,51 @@ def test_core_figures_known_answer(tmp_path):
     assert start == pytest.approx(19.5e-6, abs=30e-9)
     assert stop - start == pytest.approx(20e-6)
     assert printed["power_core_uw"] == pytest.approx(1.2, rel=1e-3)
+    assert printed["power_vdd_dac_uw"] == pytest.approx(0.3, rel=1e-3)
+    assert printed["power_vdd_cmp_uw"] == pytest.approx(0.9, rel=1e-3)
+    assert printed["power_vref_dac_uw"] == pytest.approx(0.2, rel=1e-3)
     assert printed["power_vref_uw"] == pytest.approx(0.2, rel=1e-3)
     assert printed["power_buffers_uw"] == pytest.approx(0.6, rel=1e-3)
     assert printed["code"] == 136
+
+
+def test_block_currents_must_add_up_to_the_supply(tmp_path):
+    table = core_table(tmp_path / "core.txt", dac_share=0.5)
+    table["current_vdd_cmp"] = [value / 2 for value in table["current_vdd_cmp"]]
+    with pytest.raises(MeasurementError):
+        adc_power.core_figures(table, VDD)
+
+
+def test_block_currents_must_be_there(tmp_path):
+    table = core_table(tmp_path / "core.txt")
+    del table["current_vref_dac"]
+    with pytest.raises(MeasurementError):
+        adc_power.core_figures(table, VDD)
+
+
+# METERED CORE
+CORE = """.subckt kolsar_core vin vref sample cmp vdd vss
+xsample vin vs sample vdd vss sample_switch
+* a comment
+xdac vs vref top vdd vss dac
+xcmp top cmp vdd vss comparator
+.ends
+"""
+
+
+def test_metered_core_gives_each_block_its_own_supplies():
+    text, ports, meters = adc_power.metered_core(CORE)
+    assert ports == ["vin", "sample", "cmp", "vss"]
+    assert meters == ["vdd_sample", "vdd_dac", "vref_dac", "vdd_cmp"]
+    assert "xdac vs vref_dac top vdd_dac vss dac" in text.splitlines()
+    assert text.splitlines()[0] == ".subckt kolsar_core_metered vin sample cmp vss vdd_sample vdd_dac vref_dac vdd_cmp"
+
+
+def test_metered_core_rejects_other_text():
+    with pytest.raises(MeasurementError):
+        adc_power.metered_core(".subckt other a b\nx1 a b cell\n.ends\n")
+    with pytest.raises(MeasurementError):
+        adc_power.metered_core(CORE.replace("xcmp", "m1"))
 
 
 def test_window_needs_the_measured_conversions(tmp_path):
