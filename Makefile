@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build rtl gates layout sim test rules check crossings clean
+.PHONY: all build rtl gates layout sim test rules check crossings flow clean
 
 all: build
 
@@ -75,6 +75,11 @@ crossings: build
 	  echo "Failed crossing runs:" | tee -a build/crossings.log; \
 	  tee -a build/crossings.log < build/crossings.failed; exit 1; \
 	fi
+
+# STOCK FLOW
+# The same script as the flow bench, run by hand into build/flow.
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build

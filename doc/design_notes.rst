@@ -139,3 +139,10 @@ The residue pairs of the extraction are centred near +0.4 mV rather than on zero
 The decision at slow_cold sits within about 10 uV of the comparator's threshold in the core. A CI run in which the comparator's unused en_bar inverter had been removed decided dac_decide's -0.39 mV input as a 1, and decide_slow_cold gave no figure, while the same run with the inverter in place decides it in 2.02 ns. The inverter is therefore kept, and the margin of this row is not yet what a design review would want.
 
 The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stays open at slow_cold with one wrong decision in sixteen.
+
+Race at the clk_cmp gate in the stock flow
+------------------------------------------
+
+clk_cmp is formed in one AND gate from the inverted clock, en and the output of the tracking register. In the first run of the stock flow (flow/run.py) nothing timed that gate. OpenSTA inferred no clock gating check on it, probably because clk_cmp feeds a port and no register, so the gate was timed only as a path to the port. When tracking falls at the rising edge that starts cycle 2, the gate's enable must rise after its clock input has fallen, or clk_cmp pulses briefly and fires the comparator. A data check set by hand on that run's routed design, with the flow's SPEF and the 5% derate, gave 0.045 ns of margin at the fast Liberty corner and 0.175 ns at the slow one.
+
+The SDC now finds the gate that drives the clk_cmp port and sets the check on its pins, so the flow's hold repair sees it. The repair inserted a hold buffer in front of the gate, and the margin on the routed design is now 0.286 ns at the fast corner and 0.735 ns at the slow one. The SDC stops with an error if the gate is not an AND with exactly one clock input, because the check would then guard the wrong edges.
