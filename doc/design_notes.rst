@@ -154,3 +154,10 @@ Register left out of the clear in RTL simulation
 ------------------------------------------------
 
 Leaving result_valid out of the asynchronous clear of sar_logic (the planted logic fault) does not show in the reset test on the RTL. At the first clock edge awake is still unknown, and Icarus takes the else branch of ``if (!awake)``, which clears result_valid by chance. The synthesised netlist has no reset on that flip-flop, and done is unknown after the first wake there, so the reset test runs both netlists. On the RTL the logic bench catches the fault after a sleep that begins in cycle 0 while done is high, because done then rises again at the next wake for the cleared register.
+
+Race at the clk_cmp gate in the stock flow
+------------------------------------------
+
+clk_cmp is formed in one AND gate from the inverted clock, en and the output of the tracking register. In the first run of the stock flow (flow/run.py) nothing timed that gate. OpenSTA inferred no clock gating check on it, probably because clk_cmp feeds a port and no register, so the gate was timed only as a path to the port. When tracking falls at the rising edge that starts cycle 2, the gate's enable must rise after its clock input has fallen, or clk_cmp pulses briefly and fires the comparator. A data check set by hand on that run's routed design, with the flow's SPEF and the 5% derate, gave 0.045 ns of margin at the fast Liberty corner and 0.175 ns at the slow one.
+
+The SDC now finds the gate that drives the clk_cmp port and sets the check on its pins, so the flow's hold repair sees it. The repair inserted a hold buffer in front of the gate, and the margin on the routed design is now 0.286 ns at the fast corner and 0.735 ns at the slow one. The SDC stops with an error if the gate is not an AND with exactly one clock input, because the check would then guard the wrong edges.
