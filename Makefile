@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build rtl gates layout sim test rules check crossings clean
+.PHONY: all build rtl gates layout sim model test rules check crossings clean
 
 all: build
 
@@ -26,6 +26,10 @@ build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scr
 
 sim: build
 	$(SIGNOFF) sim signoff/kolsar.toml adc_dc --corner typical
+
+# The model at typical with nominal capacitors and comparator, no mismatch draw
+model: layout
+	$(SIGNOFF) sim signoff/kolsar.toml model --corner typical --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -139,3 +139,23 @@ The residue pairs of the extraction are centred near +0.4 mV rather than on zero
 The decision at slow_cold sits within about 10 uV of the comparator's threshold in the core. A CI run in which the comparator's unused en_bar inverter had been removed decided dac_decide's -0.39 mV input as a 1, and decide_slow_cold gave no figure, while the same run with the inverter in place decides it in 2.02 ns. The inverter is therefore kept, and the margin of this row is not yet what a design review would want.
 
 The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stays open at slow_cold with one wrong decision in sixteen.
+
+Time step and the comparator threshold in the model
+---------------------------------------------------
+
+The first comparator deck of the model bench found the nominal comparator's threshold at -0.94 mV at typical, while cmp_offset reads -0.05 mV. A bisection with the same deck and finer steps showed that the figure was the simulator's. With a 100 ps clock edge and a 200 ps maximum step the threshold sat at +0.89 or -0.92 mV depending on small changes of the deck, and at 50 ps and 10 ps it sat within 0.02 mV of zero. The comparator deck in scripts/model.py now holds the step to 50 ps through the decision. The transistor benches leave the step to the truncation-error control, and we did not check whether their thresholds move in the same way.
+
+Operating point of the held DAC at slow_cold
+--------------------------------------------
+
+The model bench reads the device capacitance of top, top_lsb and ref from an AC run of the extracted DAC core and the comparator, held at one trial code. At slow_cold the operating point fell back to a transient in 14 of the 15 samples run with that deck and took about 9 s, and in 2 of them the fallback stopped with a time step too small, so those runs gave no figures. The nodes between off devices (the reset stacks and the series devices of the plate drivers) leak almost nothing at -40 C, and the comparator's SR latch has two states while en is high. The deck now holds en low, which clears the latch and leaves the input devices as they are in reset, and gives every node 1 TOhm to ground (rshunt). The operating point then converges by gmin stepping in about 2 s, and the capacitances moved by less than 0.1 fF.
+
+PMOS pair integration time at slow_cold
+---------------------------------------
+
+The noise estimate takes each input pair's integration time from the clock edge to its intermediate nodes at mid-supply. At slow_cold, with the inputs at 0.5 V, the NMOS pair decides before the PMOS pair's nodes get there, so that measurement failed and the PMOS pair's .noise run had no bandwidth. A pair whose nodes stay short of mid-supply now integrates until the decision (1.46 ns at slow_cold), which gives 371 uV for the nominal comparator there.
+
+SNDR against the comparator offset
+----------------------------------
+
+The model at typical over 30 mismatch samples gave an SNDR of 44.6 dB in sample 9 against 46 dB for the row. The comparator in that sample has its threshold at +20.7 mV, which the attenuation of the top plate (0.846) turns into an input offset of -6.3 LSB. A sine at -0.3 dBFS about vref/2 leaves 4.3 LSB to each end of the range, so this one clips at code 255 in 284 of its 4096 samples. Sample 5, at -5.1 LSB, clips lightly and gave 47.7 dB, and the other 28 lie between 48.5 and 49.0 dB. The comparator's offset sigma is 8.7 mV, or 2.6 LSB at the input, so about one sample in ten is expected to clip. DNL and INL do not see the offset. Nothing was changed for it, and a lower offset or a trim of the comparator would be needed to meet the row in every sample.

@@ -12,23 +12,27 @@ module kolsar_model (
 
     localparam real BOLTZMANN = 1.380649e-23;
 
+    // Floating nodes and bottom plates, as indices of the capacitance tables
+    localparam int TOP = 0, LSB = 1, REF = 2;
+    localparam int BM3 = 0, BM2 = 1, BM1 = 2, BM0 = 3, BS = 4, BL3 = 5, BL2 = 6, BL1 = 7, BL0 = 8;
+
     // PARAMETERS
-    // Capacitances in F, voltages in V, delay in s. The defaults are the ideal array, with the
-    // plan's unit and a bridge that meets (16 Cu + Cp) / 15 exactly. A parameter file given
+    // Capacitances in F, voltages in V, delay in s. The defaults are the ideal array, with a
+    // 46 fF unit and a bridge that meets (16 Cu + Cp) / 15 exactly. A parameter file given
     // with +kolsar_params=FILE replaces any of them.
-    real c_msb [3:0];          // bm3 to bm0, the 8, 4, 2 and 1 unit plates of d7 to d4
-    real c_lsb [3:0];          // bl3 to bl0, driven by d3 to d0
-    real c_sample   = 46e-15;  // cs, samples with the MSB side and then sits at vss
+    real plate [0:2][0:8];     // node to bottom plate, c_bm3 .. c_bs on top, c_bl3 .. c_bl0 on top_lsb
     real c_term     = 46e-15;  // terminating unit on top_lsb
-    real c_bridge   = 49.07e-15;
     real c_top      = 100e-15; // top to ground, comparator input and switch junctions included
     real c_top_lsb  = 0.0;     // top_lsb to ground
     real c_ref      = 782e-15; // Cr from ref to its plate at vss
     real c_ref_par  = 100e-15; // ref to ground
+    real c_bridge   = 49.07e-15;
+    real c_top_ref  = 0.0;     // wiring from top to ref
+    real c_lsb_ref  = 0.0;     // wiring from top_lsb to ref
     real vref       = 1.0;
     real vcm        = 0.5;
     real temperature = 300.15; // K, for the kT/C noise
-    real offset     = 0.0;     // comparator offset, referred to top against ref
+    real offset     = 0.0;     // comparator offset, added to top against ref
     real noise      = 0.0;     // comparator noise, rms
     real delay      = 2e-9;    // comparator decision time at a quarter-LSB residue
     real half_cycle = 500e-9;  // clk_cmp high time, the longest decision the register can store
@@ -51,6 +55,8 @@ module kolsar_model (
     endfunction
 
     // PARAMETER FILE
+    // The names after c_lsb_ref are wiring from a node to a plate that is not its own, from
+    // the extraction. They default to zero.
     task automatic load(input string file);
         integer     handle, count;
         reg [255:0] name;           // a packed name, since Icarus cannot take a case over a string
@@ -62,21 +68,41 @@ module kolsar_model (
             count = $fscanf(handle, "%s %f\n", name, value);
             if (count == 2) begin
                 case (name)
-                    "c_bm3":       c_msb[3] = value;
-                    "c_bm2":       c_msb[2] = value;
-                    "c_bm1":       c_msb[1] = value;
-                    "c_bm0":       c_msb[0] = value;
-                    "c_bl3":       c_lsb[3] = value;
-                    "c_bl2":       c_lsb[2] = value;
-                    "c_bl1":       c_lsb[1] = value;
-                    "c_bl0":       c_lsb[0] = value;
-                    "c_bs":        c_sample = value;
+                    "c_bm3":       plate[TOP][BM3] = value;
+                    "c_bm2":       plate[TOP][BM2] = value;
+                    "c_bm1":       plate[TOP][BM1] = value;
+                    "c_bm0":       plate[TOP][BM0] = value;
+                    "c_bl3":       plate[LSB][BL3] = value;
+                    "c_bl2":       plate[LSB][BL2] = value;
+                    "c_bl1":       plate[LSB][BL1] = value;
+                    "c_bl0":       plate[LSB][BL0] = value;
+                    "c_bs":        plate[TOP][BS] = value;
                     "c_term":      c_term = value;
                     "c_bridge":    c_bridge = value;
                     "c_top":       c_top = value;
                     "c_top_lsb":   c_top_lsb = value;
                     "c_ref":       c_ref = value;
                     "c_ref_par":   c_ref_par = value;
+                    "c_top_ref":   c_top_ref = value;
+                    "c_lsb_ref":   c_lsb_ref = value;
+                    "c_top_bl3":   plate[TOP][BL3] = value;
+                    "c_top_bl2":   plate[TOP][BL2] = value;
+                    "c_top_bl1":   plate[TOP][BL1] = value;
+                    "c_top_bl0":   plate[TOP][BL0] = value;
+                    "c_lsb_bm3":   plate[LSB][BM3] = value;
+                    "c_lsb_bm2":   plate[LSB][BM2] = value;
+                    "c_lsb_bm1":   plate[LSB][BM1] = value;
+                    "c_lsb_bm0":   plate[LSB][BM0] = value;
+                    "c_lsb_bs":    plate[LSB][BS] = value;
+                    "c_ref_bm3":   plate[REF][BM3] = value;
+                    "c_ref_bm2":   plate[REF][BM2] = value;
+                    "c_ref_bm1":   plate[REF][BM1] = value;
+                    "c_ref_bm0":   plate[REF][BM0] = value;
+                    "c_ref_bs":    plate[REF][BS] = value;
+                    "c_ref_bl3":   plate[REF][BL3] = value;
+                    "c_ref_bl2":   plate[REF][BL2] = value;
+                    "c_ref_bl1":   plate[REF][BL1] = value;
+                    "c_ref_bl0":   plate[REF][BL0] = value;
                     "vref":        vref = value;
                     "vcm":         vcm = value;
                     "temperature": temperature = value;
@@ -93,50 +119,127 @@ module kolsar_model (
         $fclose(handle);
     endtask
 
+    // NODAL EQUATIONS
+    // For top, top_lsb and ref (n), with every bottom plate p at its own voltage:
+    //   total[n] v[n] - sum over the other nodes m of couple[n][m] v[m] = q[n] + sum over p of plate[n][p] v[p]
+    // The system is solved once for top minus ref, as a weight for every bit and a base level
+    // that each sampling instant sets, so that a trial costs only a sum.
+    real ground [0:2];          // to fixed nets, c_term and Cr included
+    real total [0:2];
+    real couple [0:2][0:2];
+    real charge [0:2];
+    real matrix [0:2][0:2];
+    real difference [0:2];      // row of the inverse that gives top minus ref
+    real weight [7:0];          // top minus ref for each bit at vref
+    real base;                  // top minus ref with every plate at vss
+
+    function automatic real minor(input int row, input int column);
+        int r0, r1, c0, c1;
+        r0 = row == 0 ? 1 : 0;
+        r1 = row == 2 ? 1 : 2;
+        c0 = column == 0 ? 1 : 0;
+        c1 = column == 2 ? 1 : 2;
+        return matrix[r0][c0] * matrix[r1][c1] - matrix[r0][c1] * matrix[r1][c0];
+    endfunction
+
+    function automatic real cofactor(input int row, input int column);
+        return ((row + column) % 2 ? -1.0 : 1.0) * minor(row, column);
+    endfunction
+
+    // ARRAY SOLUTION
+    real sampled [0:2];         // charge per volt of vin at each node
+    real reset [0:2];           // charge at each node with vin at vss
+
+    task automatic prepare();
+        real held [0:2];
+        real determinant;
+        for (int a = 0; a < 3; a++)
+            for (int b = 0; b < 3; b++)
+                couple[a][b] = 0.0;
+        couple[TOP][LSB] = c_bridge;
+        couple[TOP][REF] = c_top_ref;
+        couple[LSB][REF] = c_lsb_ref;
+        for (int a = 0; a < 3; a++)
+            for (int b = 0; b < a; b++)
+                couple[a][b] = couple[b][a];
+        ground[TOP] = c_top;
+        ground[LSB] = c_top_lsb + c_term;
+        ground[REF] = c_ref + c_ref_par;
+        held[TOP] = vcm;
+        held[LSB] = 0.0;
+        held[REF] = vcm;
+
+        for (int node = 0; node < 3; node++) begin
+            total[node] = ground[node];
+            for (int index = 0; index < 9; index++)
+                total[node] += plate[node][index];
+            for (int other = 0; other < 3; other++)
+                total[node] += couple[node][other];
+            for (int other = 0; other < 3; other++)
+                matrix[node][other] = node == other ? total[node] : -couple[node][other];
+        end
+
+        for (int node = 0; node < 3; node++) begin
+            sampled[node] = plate[node][BS];
+            for (int i = 0; i < 4; i++)
+                sampled[node] += plate[node][BM0 - i];
+            reset[node] = 0.0;
+            for (int other = 0; other < 3; other++)
+                reset[node] += matrix[node][other] * held[other];
+        end
+
+        // inverse from the adjugate, whose entry (node, other) is cofactor(other, node)
+        determinant = 0.0;
+        for (int column = 0; column < 3; column++)
+            determinant += matrix[0][column] * cofactor(0, column);
+        for (int other = 0; other < 3; other++)
+            difference[other] = (cofactor(other, TOP) - cofactor(other, REF)) / determinant;
+
+        for (int i = 0; i < 4; i++) begin
+            weight[4 + i] = 0.0;
+            weight[i] = 0.0;
+            for (int other = 0; other < 3; other++) begin
+                weight[4 + i] += difference[other] * plate[other][BM0 - i] * vref;
+                weight[i] += difference[other] * plate[other][BL0 - i] * vref;
+            end
+        end
+    endtask
+
     initial begin
         string file;
+        for (int node = 0; node < 3; node++)
+            for (int index = 0; index < 9; index++)
+                plate[node][index] = 0.0;
         for (int i = 0; i < 4; i++) begin
-            c_msb[i] = 46e-15 * (1 << i);
-            c_lsb[i] = 46e-15 * (1 << i);
+            plate[TOP][BM0 - i] = 46e-15 * (1 << i);
+            plate[LSB][BL0 - i] = 46e-15 * (1 << i);
         end
+        plate[TOP][BS] = 46e-15;
         if ($value$plusargs("kolsar_params=%s", file))
             load(file);
+        prepare();
     end
 
     // CHARGE ON THE FLOATING NODES
-    // Sampled when rst falls: top holds vcm against vin on the MSB side, top_lsb holds vss
-    // against vss, and ref holds vcm. Each takes its own kT/C noise. After that the two top
+    // Sampled when rst falls: top holds vcm against vin on the MSB side and cs, top_lsb holds
+    // vss against vss, and ref holds vcm. Each takes its own kT/C noise. After that the three
     // nodes conserve charge while the plates move to the trial code.
-    real msb_total, lsb_total, top_total, lsb_node_total, ref_total;
-    real q_top, q_top_lsb, v_ref;
-
     always @(negedge rst) begin
-        msb_total      = c_msb[3] + c_msb[2] + c_msb[1] + c_msb[0] + c_sample;
-        lsb_total      = c_lsb[3] + c_lsb[2] + c_lsb[1] + c_lsb[0] + c_term;
-        top_total      = msb_total + c_bridge + c_top;
-        lsb_node_total = lsb_total + c_bridge + c_top_lsb;
-        ref_total      = c_ref + c_ref_par;
-
-        q_top     = msb_total * (vcm - vin) + c_bridge * vcm + c_top * vcm
-                  + gaussian($sqrt(BOLTZMANN * temperature * top_total));
-        q_top_lsb = -c_bridge * vcm + gaussian($sqrt(BOLTZMANN * temperature * lsb_node_total));
-        v_ref     = vcm + gaussian($sqrt(BOLTZMANN * temperature / ref_total));
+        base = 0.0;
+        for (int node = 0; node < 3; node++) begin
+            charge[node] = reset[node] - sampled[node] * vin
+                         + gaussian($sqrt(BOLTZMANN * temperature * total[node]));
+            base += difference[node] * charge[node];
+        end
     end
 
-    // TOP PLATE AT THE TRIAL CODE
-    // Nodal equations of top (t) and top_lsb (l) with the plates at d:
-    //   top_total t - c_bridge l = q_top + sum over MSB plates of C vplate
-    //   -c_bridge t + lsb_node_total l = q_top_lsb + sum over LSB plates of C vplate
-    function automatic real top_voltage(input logic [7:0] code);
-        real drive_msb, drive_lsb, determinant;
-        drive_msb = 0.0;
-        drive_lsb = 0.0;
-        for (int i = 0; i < 4; i++) begin
-            drive_msb += c_msb[i] * (code[4 + i] ? vref : 0.0);
-            drive_lsb += c_lsb[i] * (code[i] ? vref : 0.0);
-        end
-        determinant = top_total * lsb_node_total - c_bridge * c_bridge;
-        return ((q_top + drive_msb) * lsb_node_total + c_bridge * (q_top_lsb + drive_lsb)) / determinant;
+    function automatic real top_against_ref(input logic [7:0] code);
+        real level;
+        level = base;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (code[bit_index])
+                level += weight[bit_index];
+        return level;
     endfunction
 
     // COMPARATOR
@@ -145,7 +248,7 @@ module kolsar_model (
     real residue;
 
     always @(posedge clk_cmp) begin
-        residue = top_voltage(d) - v_ref + offset + gaussian(noise);
+        residue = top_against_ref(d) + offset + gaussian(noise);
         if (delay < half_cycle) begin
             #(delay * 1e9);
             if (en)

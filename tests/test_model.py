@@ -1,0 +1,187 @@
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model  # noqa: E402
+from linearity import MeasurementError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_dac.spice"
+FLAT = {"cj": 1.5e-15, "cjsw": 40e-18, "tc1": 0.0, "tc2": 0.0, "tnom": 27.0}
+UNIT = 1.5e-15 * 5.5 * 5.5 + 2 * 40e-18 * 11
+
+
+class Fixed:
+    """A generator that draws the same deviation every time."""
+
+    def __init__(self, value):
+        self.value = value
+
+    def standard_normal(self):
+        return self.value
+
+
+# NUMBERS
+@pytest.mark.parametrize("text, value", [("5.5u", 5.5e-6), ("4.5e-15", 4.5e-15), ("20f", 20e-15),
+                                         ("1meg", 1e6), ("2.58u", 2.58e-6), ("1", 1.0), ("-3m", -3e-3)])
+def test_spice_numbers(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "x", "u5", "1..2"])
+def test_bad_spice_numbers_fail(text):
+    with pytest.raises(MeasurementError):
+        model.spice_number(text)
+
+
+# KIT LAW
+def test_kit_law_at_three_corners():
+    """Against ngspice's own AC reading of one 5.71 by 5.69 um cap_cmim at each corner."""
+    pdk = os.environ.get("PDK_ROOT", "")
+    for setting, temperature, farad in (("typ", 27, 49.64685e-15), ("wcs", -40, 54.507674e-15),
+                                        ("bcs", 85, 44.783015e-15)):
+        law = model.kit_law(pdk, setting)
+        assert model.mim(law, 5.71, 5.69, temperature) == pytest.approx(farad, rel=1e-6)
+
+
+def test_unknown_cap_setting_fails():
+    with pytest.raises(MeasurementError):
+        model.kit_law(os.environ.get("PDK_ROOT", ""), "nominal")
+
+
+# EXTRACTED ARRAY
+def test_array_capacitance_folds_every_line():
+    values, code_lines = model.array_capacitance(CASE.read_text(), FLAT, 27)
+    bridge = 1.5e-15 * 5.71 * 5.69 + 2 * 40e-18 * (5.71 + 5.69)
+    assert values["c_bm3"] == pytest.approx(2 * UNIT + 1.5e-15)
+    assert values["c_bs"] == pytest.approx(UNIT)
+    assert values["c_bl0"] == pytest.approx(UNIT)
+    assert values["c_term"] == pytest.approx(UNIT)
+    assert values["c_bridge"] == pytest.approx(bridge + 2e-15)
+    assert values["c_ref"] == pytest.approx(UNIT)
+    assert values["c_top_ref"] == pytest.approx(20e-15)
+    assert values["c_ref_bm2"] == pytest.approx(0.2e-15)
+    assert values["c_top_bl2"] == pytest.approx(0.1e-15)
+    assert values["c_top"] == pytest.approx(30e-15)
+    assert values["c_top_lsb"] == pytest.approx(0.01e-15)
+    assert values["c_ref_par"] == pytest.approx(7e-15)
+    assert values["c_bl1"] == pytest.approx(UNIT)
+    assert code_lines == pytest.approx(0.01e-15)
+
+
+def test_mismatch_follows_the_area_law():
+    values, _ = model.array_capacitance(CASE.read_text(), FLAT, 27, Fixed(2.0))
+    assert values["c_bs"] == pytest.approx(UNIT * (1 + 0.02 / 5.5))
+    assert values["c_bm3"] == pytest.approx(2 * UNIT * (1 + 0.02 / 5.5) + 1.5e-15)
+
+
+def test_mismatch_repeats_with_its_seed_and_differs_between_seeds():
+    text = CASE.read_text()
+    first = model.array_capacitance(text, FLAT, 27, np.random.default_rng(3))[0]
+    again = model.array_capacitance(text, FLAT, 27, np.random.default_rng(3))[0]
+    other = model.array_capacitance(text, FLAT, 27, np.random.default_rng(4))[0]
+    assert first == again
+    assert first["c_bs"] != other["c_bs"]
+
+
+def test_unknown_capacitor_fails():
+    text = CASE.read_text().replace("X2 top bs", "X2 top vdd")
+    with pytest.raises(MeasurementError):
+        model.array_capacitance(text, FLAT, 27)
+
+
+def test_missing_dac_fails():
+    with pytest.raises(MeasurementError):
+        model.array_capacitance(".subckt other a b\n.ends\n", FLAT, 27)
+
+
+def test_devices_only_keeps_the_devices():
+    text = model.devices_only(CASE.read_text())
+    assert "cap_cmim" not in text and "Cw" not in text
+    assert "X8 top rst top_stack" in text
+    assert ".subckt comparator" in text
+
+
+# ARRAY SOLUTION
+def ideal_values(**changes):
+    values = {name: 0.0 for name in model.capacitance_names()}
+    for bit, name in enumerate(("c_bm0", "c_bm1", "c_bm2", "c_bm3")):
+        values[name] = UNIT * 2 ** bit
+    for bit, name in enumerate(("c_bl0", "c_bl1", "c_bl2", "c_bl3")):
+        values[name] = UNIT * 2 ** bit
+    values.update(c_bs=UNIT, c_term=UNIT, c_bridge=16 / 15 * UNIT, c_ref=16 * UNIT, temperature=300.0)
+    values.update(changes)
+    return values
+
+
+def test_gain_and_ktc_of_a_plain_array():
+    values = ideal_values(c_bridge=0.0, c_term=UNIT)
+    array = model.solve(values)
+    assert array["gain"] == pytest.approx(1.0)
+    assert array["ktc"] == pytest.approx(math.sqrt(model.BOLTZMANN * 300 * 2 / (16 * UNIT)))
+
+
+def test_gain_falls_with_top_parasitic():
+    array = model.solve(ideal_values(c_bridge=0.0, c_top=16 * UNIT))
+    assert array["gain"] == pytest.approx(0.5)
+
+
+def test_ramp_covers_the_offset():
+    start, step, count = model.ramp(1.0, -5.0)
+    assert start == pytest.approx(-7 / 256)
+    assert start + step * (count - 1) == pytest.approx(1 + 7 / 256)
+    assert step <= 1 / 256 / 64
+
+
+# MODEL AGAINST THE SAME EQUATIONS IN PYTHON
+def reference_code(values, vin):
+    """Successive approximation on the nodal equations of top, top_lsb and ref, with no noise."""
+    nodes = ("top", "top_lsb", "ref")
+    short = {"top": "top", "top_lsb": "lsb", "ref": "ref"}
+    plates = ("bm3", "bm2", "bm1", "bm0", "bs", "bl3", "bl2", "bl1", "bl0")
+
+    def plate(node, name):
+        own = {("top", p) for p in plates[:5]} | {("top_lsb", p) for p in plates[5:]}
+        return values[f"c_{name}" if (node, name) in own else f"c_{short[node]}_{name}"]
+
+    couple = np.zeros((3, 3))
+    for a, b, name in ((0, 1, "c_bridge"), (0, 2, "c_top_ref"), (1, 2, "c_lsb_ref")):
+        couple[a, b] = couple[b, a] = values[name]
+    ground = [values["c_top"], values["c_top_lsb"] + values["c_term"], values["c_ref"] + values["c_ref_par"]]
+    total = np.array([ground[n] + couple[n].sum() + sum(plate(node, p) for p in plates) for n, node in enumerate(nodes)])
+    matrix = np.diag(total) - couple
+    held = np.array([values["vcm"], 0.0, values["vcm"]])
+    charge = matrix @ held - vin * np.array([sum(plate(node, p) for p in plates[:5]) for node in nodes])
+
+    code = 0
+    for bit in range(7, -1, -1):
+        trial = code | 1 << bit
+        levels = {p: values["vref"] * ((trial >> (7 - index)) & 1) for index, p in enumerate(plates[:4])}
+        levels.update({p: values["vref"] * ((trial >> (3 - index)) & 1) for index, p in enumerate(plates[5:])})
+        levels["bs"] = 0.0
+        drive = np.array([sum(plate(node, p) * levels[p] for p in plates) for node in nodes])
+        voltage = np.linalg.solve(matrix, charge + drive)
+        if voltage[0] - voltage[2] + values["offset"] <= 0:
+            code = trial
+    return code
+
+
+def test_model_matches_its_equations(tmp_path):
+    # Couplings far above the extraction's, so that a wrong sign or index moves codes.
+    values = ideal_values(c_top=120e-15, c_top_lsb=30e-15, c_ref_par=90e-15, c_top_ref=60e-15, c_lsb_ref=15e-15,
+                          c_bridge=1.3 * UNIT, c_bm2=4.2 * UNIT, c_bl3=7.5 * UNIT, c_top_bl2=8e-15,
+                          c_lsb_bm3=6e-15, c_lsb_bs=3e-15, c_ref_bm3=10e-15, c_ref_bs=4e-15, c_ref_bl1=5e-15)
+    values.update(temperature=0.0, vref=1.0, vcm=0.5, offset=1.5e-3, noise=0.0, delay=1e-9, half_cycle=500e-9, seed=1)
+    inputs = list(np.linspace(-0.01, 1.01, 97)) + [(code + 0.5) / 256 for code in (2, 19, 136, 253)]
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    _, codes = model.run_model(tmp_path, ROOT, values, inputs)
+    expected = [reference_code(values, vin) for vin in inputs]
+    assert list(codes) == expected
+    assert len(set(expected)) > 50
