@@ -143,7 +143,7 @@ The comparator's threshold on the drawn core at slow_cold therefore moves with t
 Time step and the comparator threshold in the model
 ---------------------------------------------------
 
-The first comparator deck of the model bench found the nominal comparator's threshold at -0.94 mV at typical, while cmp_offset reads -0.05 mV. A bisection with the same deck and finer steps showed that the figure was the simulator's. With a 100 ps clock edge and a 200 ps maximum step the threshold sat at +0.89 or -0.92 mV depending on small changes of the deck, and at 50 ps and 10 ps it sat within 0.02 mV of zero. The comparator deck in scripts/model.py now holds the step to 50 ps through the decision. The transistor benches leave the step to the truncation-error control, and we did not check whether their thresholds move in the same way.
+The first comparator deck of the model bench (`signoff sim` at typical with no mismatch, schematic comparator) found the nominal comparator's threshold at -0.94 mV, while cmp_offset reads -0.05 mV in the same setting. A bisection with the same deck and finer steps showed that the figure was the simulator's. With a 100 ps clock edge and a 200 ps maximum step the threshold sat at +0.89 or -0.92 mV depending on small changes of the deck, and at 50 ps and 10 ps it sat within 0.02 mV of zero. The comparator deck in scripts/model.py now holds the step to 50 ps through the decision. The transistor benches leave the step to the truncation-error control, and we did not check whether their thresholds move in the same way.
 
 Operating point of the held DAC at slow_cold
 --------------------------------------------
@@ -153,9 +153,9 @@ The model bench reads the device capacitance of top, top_lsb and ref from an AC 
 PMOS pair integration time at slow_cold
 ---------------------------------------
 
-The noise estimate takes each input pair's integration time from the clock edge to its intermediate nodes at mid-supply. At slow_cold, with the inputs at 0.5 V, the NMOS pair decides before the PMOS pair's nodes get there, so that measurement failed and the PMOS pair's .noise run had no bandwidth. A pair whose nodes stay short of mid-supply now integrates until the decision (1.46 ns at slow_cold), which gives 371 uV for the nominal comparator there.
+The noise estimate takes each input pair's integration time from the clock edge to its intermediate nodes at mid-supply. At slow_cold, with the inputs at 0.5 V, the NMOS pair decides before the PMOS pair's nodes get there, so that measurement failed and the PMOS pair's .noise run had no bandwidth. A pair whose nodes stay short of mid-supply now integrates until the decision (1.46 ns at slow_cold), which gives 371 uV for the nominal comparator there (model_agree at slow_cold, schematic comparator).
 
 SNDR against the comparator offset
 ----------------------------------
 
-The model at typical over 30 mismatch samples gave an SNDR of 44.6 dB in sample 9 against 46 dB for the row. The comparator in that sample has its threshold at +20.7 mV, which the attenuation of the top plate (0.846) turns into an input offset of -6.3 LSB. A sine at -0.3 dBFS about vref/2 leaves 4.3 LSB to each end of the range, so this one clips at code 255 in 284 of its 4096 samples. Sample 5, at -5.1 LSB, clips lightly and gave 47.7 dB, and the other 28 lie between 48.5 and 49.0 dB. The comparator's offset sigma is 8.7 mV, or 2.6 LSB at the input, so about one sample in ten is expected to clip. DNL and INL do not see the offset. Nothing was changed for it, and a lower offset or a trim of the comparator would be needed to meet the row in every sample.
+The model bench at typical over its 30 mismatch samples (`signoff sim`, model on the extracted DAC core and the schematic comparator) gave an SNDR of 44.6 dB in sample 9 against 46 dB for the row. The comparator in that sample has its threshold at +20.7 mV, which the attenuation of the top plate (0.846) turns into an input offset of -6.3 LSB. A sine at -0.3 dBFS about vref/2 leaves 4.3 LSB to each end of the range, so this one clips at code 255 in 284 of its 4096 samples. Sample 5, at -5.1 LSB, clips lightly and gave 47.7 dB, and the other 28 lie between 48.5 and 49.0 dB. At slow_cold, sample 9 gave 44.2 dB as well, and the lowest sample at fast_hot gave 46.4 dB. The comparator's offset sigma is 8.7 mV, or 2.6 LSB at the input, so about one sample in ten is expected to clip. DNL and INL do not see the offset. Nothing was changed for it, and a lower offset or a trim of the comparator would be needed to meet the row in every sample.
