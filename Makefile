@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build rtl gates layout sim logic test rules check crossings flow clean
+.PHONY: all build rtl gates layout sim logic model test rules check crossings flow clean
 
 all: build
 
@@ -29,6 +29,10 @@ sim: build
 
 logic: gates
 	$(PYTHON) scripts/logic_bench.py --out build/logic
+
+# The model at typical with nominal capacitors and comparator, no mismatch draw
+model: layout
+	$(SIGNOFF) sim signoff/kolsar.toml model --corner typical --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

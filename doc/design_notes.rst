@@ -161,3 +161,23 @@ Race at the clk_cmp gate in the stock flow
 clk_cmp is formed in one AND gate from the inverted clock, en and the output of the tracking register. In the first run of the stock flow (flow/run.py) nothing timed that gate. OpenSTA inferred no clock gating check on it, probably because clk_cmp feeds a port and no register, so the gate was timed only as a path to the port. When tracking falls at the rising edge that starts cycle 2, the gate's enable must rise after its clock input has fallen, or clk_cmp pulses briefly and fires the comparator. A data check set by hand on that run's routed design, with the flow's SPEF and the 5% derate, gave 0.045 ns of margin at the fast Liberty corner and 0.175 ns at the slow one.
 
 The SDC now finds the gate that drives the clk_cmp port and sets the check on its pins, so the flow's hold repair sees it. The repair inserted a hold buffer in front of the gate, and the margin on the routed design is now 0.286 ns at the fast corner and 0.735 ns at the slow one. The SDC stops with an error if the gate is not an AND with exactly one clock input, because the check would then guard the wrong edges.
+
+Time step and the comparator threshold in the model
+---------------------------------------------------
+
+The first comparator deck of the model bench (`signoff sim` at typical with no mismatch, schematic comparator) found the nominal comparator's threshold at -0.94 mV, while cmp_offset reads -0.05 mV in the same setting. A bisection with the same deck and finer steps showed that the figure was the simulator's. With a 100 ps clock edge and a 200 ps maximum step the threshold sat at +0.89 or -0.92 mV depending on small changes of the deck, and at 50 ps and 10 ps it sat within 0.02 mV of zero. The comparator deck in scripts/model.py now holds the step to 50 ps through the decision. The transistor benches leave the step to the truncation-error control, and we did not check whether their thresholds move in the same way.
+
+Operating point of the held DAC at slow_cold
+--------------------------------------------
+
+The model bench reads the device capacitance of top, top_lsb and ref from an AC run of the extracted DAC core and the comparator, held at one trial code. At slow_cold the operating point fell back to a transient in 14 of the 15 samples run with that deck and took about 9 s, and in 2 of them the fallback stopped with a time step too small, so those runs gave no figures. The nodes between off devices (the reset stacks and the series devices of the plate drivers) leak almost nothing at -40 C, and the comparator's SR latch has two states while en is high. The deck now holds en low, which clears the latch and leaves the input devices as they are in reset, and gives every node 1 TOhm to ground (rshunt). The operating point then converges by gmin stepping in about 2 s, and the capacitances moved by less than 0.1 fF.
+
+PMOS pair integration time at slow_cold
+---------------------------------------
+
+The noise estimate takes each input pair's integration time from the clock edge to its intermediate nodes at mid-supply. At slow_cold, with the inputs at 0.5 V, the NMOS pair decides before the PMOS pair's nodes get there, so that measurement failed and the PMOS pair's .noise run had no bandwidth. A pair whose nodes stay short of mid-supply now integrates until the decision (1.46 ns at slow_cold), which gives 371 uV for the nominal comparator there (model_agree at slow_cold, schematic comparator).
+
+SNDR against the comparator offset
+----------------------------------
+
+The model bench at typical over its 30 mismatch samples (`signoff sim`, model on the extracted DAC core and the schematic comparator) gave an SNDR of 44.6 dB in sample 9 against 46 dB for the row. The comparator in that sample has its threshold at +20.7 mV, which the attenuation of the top plate (0.846) turns into an input offset of -6.3 LSB. A sine at -0.3 dBFS about vref/2 leaves 4.3 LSB to each end of the range, so this one clips at code 255 in 284 of its 4096 samples. Sample 5, at -5.1 LSB, clips lightly and gave 47.7 dB, and the other 28 lie between 48.5 and 49.0 dB. At slow_cold, sample 9 gave 44.2 dB as well, and the lowest sample at fast_hot gave 46.4 dB. The comparator's offset sigma is 8.7 mV, or 2.6 LSB at the input, so about one sample in ten is expected to clip. DNL and INL do not see the offset. Nothing was changed for it, and a lower offset or a trim of the comparator would be needed to meet the row in every sample.
