@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build rtl gates layout sim logic model test rules check crossings flow clean
+.PHONY: all build rtl gates layout sim logic model test rules check crossings flow datasheet clean
 
 all: build
 
@@ -87,6 +87,18 @@ crossings: build
 # The same script as the flow bench, run by hand into build/flow.
 flow:
 	$(PYTHON) flow/run.py build/flow
+
+# DATASHEET PLOTS
+# One model run of 30 mismatch samples and one power run at typical, about 20 minutes. A row
+# that misses still leaves its records, which the plots show, so the runs' status is not used.
+DATASHEET_RUNS := build/datasheet
+
+datasheet: build
+	-$(SIGNOFF) sim -j 3 signoff/kolsar.toml model --corner typical --out $(DATASHEET_RUNS)/model
+	-$(SIGNOFF) sim signoff/kolsar.toml adc_power --corner typical --out $(DATASHEET_RUNS)/adc_power
+	$(PYTHON) scripts/datasheet.py --model $(DATASHEET_RUNS)/model \
+	  --power $(DATASHEET_RUNS)/adc_power/spec/adc_power/typical/command.log --out doc
+	$(PYTHON_EXE) layout/render.py build/layout/dac.gds doc/dac_layout.png
 
 clean:
 	rm -rf build
