@@ -39,35 +39,42 @@ xen_n en_bar en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.044p ad=0.044p ps
 
 * FIRST STAGE, NMOS PAIR
 * fn_p falls faster when inp is above inn
+* The pair's threshold mismatch was most of the offset (7 of 8.6 mV sigma at typical), so it has
+* four times the area of the first 2 um by 0.3 um pair at the same W/L, which keeps its current.
 xtail_n tail_n clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xin_np fn_p inp tail_n vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xin_nn fn_n inn tail_n vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xin_np fn_p inp tail_n vss sg13_lv_nmos w=4u l=0.6u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xin_nn fn_n inn tail_n vss sg13_lv_nmos w=4u l=0.6u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xpre_p fn_p clk_int vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xpre_n fn_n clk_int vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * FIRST STAGE, PMOS PAIR
 * The NMOS pair alone is off near 0.3 V at slow_cold. The PMOS pair charges gp_n faster
 * when inp is above inn, and gp_n then helps discharge fn_p, so both pairs push the same way.
-* At 3 um its turn-on kick roughly offsets that of the NMOS pair. At 6 um it lifted top and ref by
+* Its turn-on kick roughly offsets that of the NMOS pair, so its gate area follows that pair's
+* (4 um by 0.4 um, the W/L of the first 3 um by 0.3 um pair). At 6 um by 0.3 um it lifted top and ref by
 * 13 mV at each clk edge at fast_hot, and the unequal source impedances of top and ref turned that
 * into a code-dependent differential of 1 to 3 mV while the first stage integrated.
 xtail_p tail_p clk_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xin_pp gp_p inp tail_p vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xin_pn gp_n inn tail_p vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xin_pp gp_p inp tail_p vdd sg13_lv_pmos w=4u l=0.4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xin_pn gp_n inn tail_p vdd sg13_lv_pmos w=4u l=0.4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xdis_p gp_p clk_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xdis_n gp_n clk_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xfold_p fn_p gp_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xfold_n fn_n gp_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* At fast_hot the PMOS path carries part of the decision, and fold devices of 0.3 um by 0.13 um
+* then gave about 3 mV of offset sigma. They keep their W/L at nine times the area.
+xfold_p fn_p gp_n vss vss sg13_lv_nmos w=0.9u l=0.39u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u
+xfold_n fn_n gp_p vss vss sg13_lv_nmos w=0.9u l=0.39u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u
 
 * SECOND STAGE
 * fn_p releases latch_p, so latch_p rises when inp is above inn
+* The first stage's gain to the release point was only about four, so release devices and latch PMOS
+* of 1 um by 0.13 um added 4.8 mV of offset sigma at the input. Both keep their W/L at a larger area.
 xtail_l tail_l clk_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlat_pp latch_p latch_n tail_l vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlat_pn latch_n latch_p tail_l vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xlat_pp latch_p latch_n tail_l vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlat_pn latch_n latch_p tail_l vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xlat_np latch_p latch_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xlat_nn latch_n latch_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xrel_p latch_p fn_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xrel_n latch_n fn_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrel_p latch_p fn_p vss vss sg13_lv_nmos w=2.8u l=0.36u ng=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u
+xrel_n latch_n fn_n vss vss sg13_lv_nmos w=2.8u l=0.36u ng=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u
 
 * SR LATCH
 * The latch outputs see two equal inverters whatever the held decision, so the state of the

@@ -181,3 +181,50 @@ SNDR against the comparator offset
 ----------------------------------
 
 The model bench at typical over its 30 mismatch samples (`signoff sim`, model on the extracted DAC core and the schematic comparator) gave an SNDR of 44.6 dB in sample 9 against 46 dB for the row. The comparator in that sample has its threshold at +20.7 mV, which the attenuation of the top plate (0.846) turns into an input offset of -6.3 LSB. A sine at -0.3 dBFS about vref/2 leaves 4.3 LSB to each end of the range, so this one clips at code 255 in 284 of its 4096 samples. Sample 5, at -5.1 LSB, clips lightly and gave 47.7 dB, and the other 28 lie between 48.5 and 49.0 dB. At slow_cold, sample 9 gave 44.2 dB as well, and the lowest sample at fast_hot gave 46.4 dB. The comparator's offset sigma is 8.7 mV, or 2.6 LSB at the input, so about one sample in ten is expected to clip. DNL and INL do not see the offset. Nothing was changed for it, and a lower offset or a trim of the comparator would be needed to meet the row in every sample.
+
+Comparator offset and device area
+---------------------------------
+
+The SNDR row needs the comparator's threshold within about 3.5 LSB of the input in every sample, which the first comparator (8.6 mV sigma at typical, 2.6 LSB at the input) could not give. We split its offset by device. A device's weight is the shift of the threshold for a 10 mV source in series with its gate, found with cmp_offset's deck run directly by ngspice in a scratch folder with nominal devices. Its contribution is that weight times its pair's threshold mismatch from the kit's mismatch library, which gives 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos per device over the square root of the gate area, and the square root of two more for a pair. The corners are typical (tt), slow_cold (ss) and fast_hot (ff).
+
+=============  ==========  =============  ====================  ===============================
+Pair           W / L (um)  Vt sigma (mV)  Weight, tt / ss / ff  Offset sigma, tt / ss / ff (mV)
+=============  ==========  =============  ====================  ===============================
+NMOS input     2 / 0.3     7.1            0.98 / 1.05 / 0.75    7.0 / 7.5 / 5.3
+PMOS input     3 / 0.3     3.3            0.01 / 0.01 / 0.23    0.0 / 0.0 / 0.7
+Release        1 / 0.13    15.3           0.27 / 0.25 / 0.24    4.2 / 3.8 / 3.6
+Latch PMOS     1 / 0.13    8.6            0.27 / 0.26 / 0.27    2.3 / 2.2 / 2.4
+Fold           0.3 / 0.13  27.9           0.00 / 0.00 / 0.10    0.1 / 0.0 / 2.7
+In quadrature                                                   8.4 / 8.6 / 7.4
+=============  ==========  =============  ====================  ===============================
+
+The latch NMOS, precharge and discharge devices and the SR latch's inverters each weigh under 0.02, and each tail is shared by both sides. The estimate at typical agrees with cmp_offset's 8.57 mV. Runs of cmp_offset's deck with the kit's mismatch left on for one group of devices at a time (30 seeds at typical) gave 8.55 mV for the NMOS pair, 5.90 mV for the second stage and under 0.6 mV for every other group. The NMOS pair dominates because the PMOS pair hardly steers the first stage at a common mode of 0.5 V, and the second stage matters because the first stage's gain to the release point is only about four. At fast_hot the PMOS path carries part of the decision, so the PMOS pair and the small fold devices count there.
+
+Every resized device keeps its W/L and grows in both dimensions, so that currents and integration times stay close to the first comparator's. The larger input gates kick top and ref harder at each clk edge, and the PMOS pair's kick is what offsets the NMOS pair's. We compared PMOS pairs behind an NMOS pair of 4 um by 0.6 um with the comparator alone, its inputs behind 1 kOhm and 0.8 pF, by the excursion of inp in the 4 ns after the clk edge (scratch runs, nominal devices). Pairs of 3 um by 0.3 um and 4 um by 0.4 um gave the smallest, 5.7 to 5.8 mV peak to peak at typical and 6.9 to 7.0 mV at fast_hot, against 2.8 and 4.3 mV for the first comparator, while 6 um by 0.6 um gave 8.2 and 14.1 mV. We took 4 um by 0.4 um, because 1.5 ns after the edge, while the first stage integrates, its excursion is under 0.5 mV against 1.6 mV for the smaller pair.
+
+- Attempt 1: NMOS input pair 4 / 0.6, PMOS input pair 4 / 0.4, release devices 2.8 / 0.36 and latch PMOS 2 / 0.26. Every row below was met, but the offset sigma at fast_hot was 4.75 mV. Weights at fast_hot put 3.5 mV of it on the fold devices.
+- Attempt 2 (kept): attempt 1 with fold devices of 0.9 / 0.39. The estimate from the weights is 3.2, 3.8 and 3.1 mV at typical, slow_cold and fast_hot, against the 3.45, 3.95 and 3.69 mV measured.
+
+Each figure below comes from `signoff sim` of one bench at one corner. cmp_offset and the model ran 30 mismatch samples, and the model's figures are the worst of them. The comparator is the schematic, and dac_kick, dac_decide, adc_sleep and the model use the extracted DAC core. The first comparator's figures were run the same way before the change, except those marked (a), which are from the README's results, and (b), from the note on the SNDR against the comparator offset.
+
+======================  ============  ===========================  =====================  =====================
+Bench and figure        Corners       First comparator             Attempt 1              Attempt 2
+======================  ============  ===========================  =====================  =====================
+cmp_offset, sigma (mV)  tt / ss / ff  8.57 / 8.2 (a) / 8.5 (a)     3.83 / 3.94 / 4.75     3.45 / 3.95 / 3.69
+model, sndr_db          tt / ss / ff  44.61 / 44.2 (b) / 46.4 (b)  48.51 / 49.04 / 48.10  48.59 / 48.92 / 48.17
+model, dnl_lsb          tt / ss / ff  0.29 / - / -                 0.24 / 0.29 / 0.31     0.24 / 0.27 / 0.26
+model, inl_lsb          tt / ss / ff  0.26 / - / -                 0.26 / 0.21 / 0.26     0.25 / 0.21 / 0.25
+dac_kick, kick_errors   tt / ss / ff  0 / 1 / 0                    0 / 0 / 0              0 / 0 / 0
+dac_kick, kick_lsb      tt / ss / ff  0.041 / 0.019 / 0.097        0.056 / 0.018 / 0.025  0.059 / 0.036 / 0.049
+dac_decide, decide_ns   ss            2.02 (a)                     2.058                  2.054
+cmp_decide, decide_ns   tt / ss       1.18 / 2.16                  1.53 / 2.61            1.40 / 2.32
+cmp_decide, power_uw    tt / ss       0.278 / 0.191                0.370 / 0.258          0.386 / 0.261
+cmp_noise, noise_uv     tt            369 (a)                      353                    345
+adc_sleep, sleep_ua     ff            0.190 (a)                    0.199                  0.220
+======================  ============  ===========================  =====================  =====================
+
+In the model at typical the top plate's attenuation fell from 0.846 to 0.840, because the input gates add 6 fF to top. The comparator's delay there rose from 0.83 to 0.89 ns to 1.16 to 1.21 ns, and its noise estimate fell from 405 to 434 uV to 389 to 401 uV. The model's worst input offset over the 30 samples is 2.9, 3.6 and 2.4 LSB at typical, slow_cold and fast_hot, so no sample clips the -0.3 dBFS sine, and the 48 dB stretch row is met as well.
+
+The cost is power and leakage. The resized devices add about 3 um2 of gate and 4 um2 of junction on fn, gp and the latch nodes, which swing from vdd at each decision, and about 5 um2 of input channel, whose charge the tails draw. Taking 10 fF/um2 of gate and 1 fF/um2 of junction, that is about 0.07 uW at 1.2 V and 800,000 decisions a second. cmp_decide's power figure rose by 0.11 uW at typical, so the comparator's part of adc_power should go from 0.24 to about 0.35 uW. adc_power, adc_dc and adc_wake were not run on this change. The sleep current at fast_hot rose by 0.03 uA, and every latch was at a rail in sleep.
+
+dac_kick at slow_cold now decides all sixteen residues right. The wrong decision there sat within about 10 uV of the comparator's threshold, and any change of the input devices moves that threshold by more, so this does not show that the cause of the kick_decisions fault is gone. dac_kick was not run at the corner crossings.
