@@ -138,7 +138,7 @@ The residue pairs of the extraction are centred near +0.4 mV rather than on zero
 
 The decision at slow_cold sits within about 10 uV of the comparator's threshold in the core. A CI run in which the comparator's unused en_bar inverter had been removed decided dac_decide's -0.39 mV input as a 1, and decide_slow_cold gave no figure, while the same run with the inverter in place decides it in 2.02 ns. The inverter is therefore kept, and the margin of this row is not yet what a design review would want.
 
-The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stays open at slow_cold with one wrong decision in sixteen.
+The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stayed open at slow_cold with one wrong decision in sixteen until the comparator was resized for its offset (see Comparator offset and device area).
 
 Gate-level reset run a cycle off the RTL
 ----------------------------------------
