@@ -41,6 +41,10 @@ xvcm vref vcm vcm_en vcm_fast vdd 0 vcm_gen
 xcmp top ref clk_cmp cmp_en cmp vdd 0 comparator
 ccmp cmp 0 5f
 
+* The comparator's inner nodes hold less charge than the default chgtol, so with the default
+* trtol the step grows to 0.24 ns as the latch regenerates and a residue under 0.5 mV can be
+* decided either way. trtol=1 holds the step to the regeneration.
+.options trtol=1
 .tran 1n 8u
 .control
 save v(clk_cmp) v(cmp) v(top) v(ref) v(vdd)

@@ -138,7 +138,7 @@ The residue pairs of the extraction are centred near +0.4 mV rather than on zero
 
 The decision at slow_cold sits within about 10 uV of the comparator's threshold in the core. A CI run in which the comparator's unused en_bar inverter had been removed decided dac_decide's -0.39 mV input as a 1, and decide_slow_cold gave no figure, while the same run with the inverter in place decides it in 2.02 ns. The inverter is therefore kept, and the margin of this row is not yet what a design review would want.
 
-The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stayed open at slow_cold with one wrong decision in sixteen until the comparator was resized for its offset (see Comparator offset and device area).
+The comparator's threshold on the drawn core at slow_cold therefore moves with the layout by more than the residue's centre does, and its cause is not found. A kick averaged over the first 0.5 ns reads under 0.08 mV at slow_cold, while the integration there lasts 2 to 3 ns. The kick_decisions row stayed open at slow_cold with one wrong decision in sixteen. The note on quarter-LSB decisions and the transient time step below shows that this decision was set by the simulator's step.
 
 Gate-level reset run a cycle off the RTL
 ----------------------------------------
@@ -228,3 +228,48 @@ In the model at typical the top plate's attenuation fell from 0.846 to 0.840, be
 The cost is power and leakage. The resized devices add about 3 um2 of gate and 4 um2 of junction on fn, gp and the latch nodes, which swing from vdd at each decision, and about 5 um2 of input channel, whose charge the tails draw. Taking 10 fF/um2 of gate and 1 fF/um2 of junction, that is about 0.07 uW at 1.2 V and 800,000 decisions a second. cmp_decide's power figure rose by 0.11 uW at typical, so the comparator's part of adc_power should go from 0.24 to about 0.35 uW. adc_power, adc_dc and adc_wake were not run on this change. The sleep current at fast_hot rose by 0.03 uA, and every latch was at a rail in sleep.
 
 dac_kick at slow_cold now decides all sixteen residues right. The wrong decision there sat within about 10 uV of the comparator's threshold, and any change of the input devices moves that threshold by more, so this does not show that the cause of the kick_decisions fault is gone. dac_kick was not run at the corner crossings.
+
+Quarter-LSB decisions and the transient time step
+-------------------------------------------------
+
+The wrong decision at slow_cold in dac_kick is made by the simulator's time step, not by the comparator. dac_kick and dac_decide run under gear with reltol=1e-4, ngspice's default trtol of 7 and chgtol of 1e-14 C, and a 1 ns maximum step. The comparator's inner nodes hold well under a femtocoulomb, so their truncation error is hardly checked, and at slow_cold the steps grow to 0.24 ns right where the second stage begins to regenerate. In the failing decision the first stage split the right way (fn_p 1.4 mV above fn_n), latch_n led latch_p by 3 mV, and one step later latch_p led by 32 mV. The decks that co-simulate the logic already run with trtol=1, which ngspice sets by itself when XSPICE devices are present.
+
+These runs were made in a scratch folder with ngspice on the decks that `signoff sim` wrote for the extracted core and the schematic comparator, with the corner's models and options. The comparator's systematic offset was bisected with nominal devices at a 0.5 V common mode, 1 kOhm and 0.85 pF on each input, a previous decision of 1 or of 0, and 16 steps over 4 mV (0.06 uV):
+
+=================  ========  =========  ========
+Maximum step       typical   slow_cold  fast_hot
+=================  ========  =========  ========
+0.02 ns            0.0 uV    0.0 uV     -1.4 uV
+0.1 ns             -133 uV   +81 uV     +17 uV
+=================  ========  =========  ========
+
+At 0.1 ns the previous decision moved none of these by more than 1.3 uV. The circuit is therefore symmetric, and the figures at 0.1 ns are step error. The suspects were then changed one at a time at slow_cold. With a 0.1 ns step, removing the en_bar inverter gave +80.9 uV, loading out_bar like out +80.0 uV, holding the decision-done gate open -39.8 uV and giving set_b and clear_b equal NAND inputs -80.8 uV. At 0.02 ns the last two read within 0.03 uV of zero. In the core each of the four still decided the residue at 6 us wrongly.
+
+The decision at 6 us was then taken against its residue, by moving the second input of dac_kick:
+
+==============================  ==========  =======  =======
+top minus ref (mV)              configured  trtol=1  0.05 ns
+==============================  ==========  =======  =======
+-0.412                          1           0        0
+-0.327, -0.241                  1           0
+-0.156                          1           0        0
+-0.071                          0           1
++0.015, +0.100                  1           1
++0.122, +0.228                  0
++0.185, +0.271, +0.356, +0.441  0           1
+==============================  ==========  =======  =======
+
+Under the configured options 10 of these 13 residues were decided against their sign, with no threshold at all. With trtol=1 the decision changes once, between -0.156 and -0.071 mV, so the comparator sees the residue shifted by 0.07 to 0.16 mV, and every residue further from zero is decided right. A 0.02 ns maximum step also decides -0.41 mV as a 0.
+
+The kick in the same case, top minus ref less the residue, is +0.045 mV when fn_p and fn_n have parted by 1 mV (0.67 ns after clk_int rises). Its mean from clk_int to that moment is 0.118 mV, after a peak of +0.62 mV in the first 0.1 ns, and the common-mode kick is 1.1 mV. To separate the comparator's own charge from the source impedances, the comparator was fed from top and ref through ideal buffers, and the mean of its two input currents was drawn from both nodes. That gave +0.040 mV at parting, a mean of 0.149 mV and a peak of +0.59 mV, so the differential gate charge adds about 5 uV. Most of the kick is the common-mode kick taken through the unequal impedances of top and ref.
+
+With trtol=1 the whole of dac_kick decides every residue right at slow_cold (kick_lsb 0.017) and typical (0.041), and dac_decide at slow_cold decides both inputs in 1.83 ns. At fast_hot, however, it makes two wrong decisions, at 6 us and at 23.5 us (kick_lsb 0.102), and a 0.05 ns maximum step and a 0.02 ns one agree at 6 us. Under the configured options fast_hot reads no error only through the same step error. There the residue pair at trial 128 is centred at +0.58 mV (+1.40 and -0.23 mV), and the first stage's turn-on lifts top and ref by about 5 mV with top lagging ref, which gives +1.1 mV of differential for 0.1 ns of an integration of 0.3 ns. With the comparator behind buffers the residue is decided right. With equal gate charge on both sides it is still decided wrongly.
+
+Two changes were tried in the comparator, each with `signoff sim` under the configured options and in the scratch folder with trtol=1:
+
+- The clear_b inputs of out_bar's NAND were sized as the set_b inputs of out's NAND (1 um PMOS, 0.6 um NMOS), so that set_b and clear_b carry equal loads. dac_kick at slow_cold kept its wrong decision at 6 us (kick_lsb 0.019). With trtol=1 slow_cold had none and fast_hot had the same two. It was not kept.
+- A PMOS of 1 um by 0.3 um on each input, with source and drain on clk_bar, whose channel charge cancels most of the common-mode kick as clk_bar falls. Under the configured options dac_kick read 1, 0 and 2 wrong decisions at slow_cold, typical and fast_hot (kick_lsb 0.030, 0.032, 0.031). With trtol=1 it read none at any corner (0.028, 0.034, 0.028). At fast_hot the mean kick over the integration at 6 us fell from 0.28 to 0.13 mV at a 0.05 ns maximum step, and the -0.23 mV residue was decided as a 1 at that step and as a 0 at 0.02 ns, so this decision still sits within the step error. dac_decide at slow_cold took 2.06 ns, cmp_decide 1.26 ns at typical (1.18 ns before) and 2.19 ns at slow_cold, with 0.285 uW instead of 0.278 uW at typical. cmp_offset over 5 samples at typical gave a sigma of 11.1 mV (12.4 mV before), cmp_noise 355 uV (369 uV in the last CI run) and adc_sleep at fast_hot 0.190 uA with every latch at a rail. It was not kept, because its one margin that matters cannot be judged under the configured options, and under them it adds two wrong decisions at fast_hot.
+
+The kick_decisions row stays open. Under the configured options its result at slow_cold and fast_hot depends on the time step, so dac_kick and dac_decide need trtol=1 (or a finer maximum step) before any change can be judged. Once the decisions are resolved, the open fault is at fast_hot, where the residue pair is centred at +0.58 mV and the turn-on kick reaches top and ref through unequal impedances. The kick cancellation above is the change to judge again then.
+
+dac_kick and dac_decide now set trtol=1 in their decks. Each was then run once with `signoff sim` on the comparator resized for its offset (see Comparator offset and device area), extracted DAC core and schematic comparator. dac_kick made no wrong decision at typical and slow_cold (kick_lsb 0.030 at slow_cold) and one at fast_hot, the residue of -0.37 mV at trial 128 (6 us) decided as a 1 (kick_lsb 0.048). dac_decide at slow_cold decided both inputs, +1.27 and -0.39 mV, in 2.23 ns. The passes of the resized comparator at slow_cold and fast_hot in that note were made under the default trtol and do not bear on the fault. The kick_decisions row stays open at fast_hot, and the kick cancellation above is the change to judge next.
