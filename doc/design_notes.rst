@@ -273,3 +273,18 @@ Two changes were tried in the comparator, each with `signoff sim` under the conf
 The kick_decisions row stays open. Under the configured options its result at slow_cold and fast_hot depends on the time step, so dac_kick and dac_decide need trtol=1 (or a finer maximum step) before any change can be judged. Once the decisions are resolved, the open fault is at fast_hot, where the residue pair is centred at +0.58 mV and the turn-on kick reaches top and ref through unequal impedances. The kick cancellation above is the change to judge again then.
 
 dac_kick and dac_decide now set trtol=1 in their decks. Each was then run once with `signoff sim` on the comparator resized for its offset (see Comparator offset and device area), extracted DAC core and schematic comparator. dac_kick made no wrong decision at typical and slow_cold (kick_lsb 0.030 at slow_cold) and one at fast_hot, the residue of -0.37 mV at trial 128 (6 us) decided as a 1 (kick_lsb 0.048). dac_decide at slow_cold decided both inputs, +1.27 and -0.39 mV, in 2.23 ns. The passes of the resized comparator at slow_cold and fast_hot in that note were made under the default trtol and do not bear on the fault. The kick_decisions row stays open at fast_hot, and the kick cancellation above is the change to judge next.
+
+The kick-cancelling PMOS was then tried on the resized comparator, with its source and drain on clk_bar and its gate on each input, each size run with `signoff sim` of dac_kick (trtol=1, extracted DAC core):
+
+======================  ===========  =========================  ========
+PMOS on each input      Corner       kick_mv, first 1 ns        Wrong
+======================  ===========  =========================  ========
+none                    fast_hot     -0.19 to -0.04             1
+0.5 um by 0.3 um        fast_hot     -0.32 to -0.14             0
+1 um by 0.3 um          fast_hot     -0.43 to -0.18             0
+1 um by 0.3 um          typical      -0.32 to -0.06             0
+1 um by 0.3 um          slow_cold    -0.13 to -0.01             0
+2 um by 0.3 um          fast_hot     -0.74 to -0.32             0
+======================  ===========  =========================  ========
+
+Every size drives top further below ref in the first nanosecond than the comparator without it, and the 1 um and 2 um sizes exceed the plan's 0.1 LSB of kick (0.110 and 0.189 LSB at fast_hot). The resized comparator's larger NMOS pair already pulls both inputs down as the first stage turns on, so this device moves the decision threshold towards the one residue rather than cancel a kick, and none was taken. What is left at fast_hot is the residue pair at trial 128, centred about +0.5 mV off zero (-0.37 and +1.39 mV), together with the comparator's threshold in the core.
