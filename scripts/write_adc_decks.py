@@ -15,6 +15,12 @@ HEADER = """\
 """
 
 COMMON = """
+* SOLVER
+* At slow_cold the operating point, with the logic's outputs still undefined, failed under gmin
+* and source stepping. 1 TOhm from every node to ground lets gmin stepping converge, and it
+* leaks under 2 pA a node.
+.options rshunt=1e12
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
