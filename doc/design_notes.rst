@@ -288,3 +288,8 @@ none                    fast_hot     -0.19 to -0.04             1
 ======================  ===========  =========================  ========
 
 Every size drives top further below ref in the first nanosecond than the comparator without it, and the 1 um and 2 um sizes exceed the plan's 0.1 LSB of kick (0.110 and 0.189 LSB at fast_hot). The resized comparator's larger NMOS pair already pulls both inputs down as the first stage turns on, so this device moves the decision threshold towards the one residue rather than cancel a kick, and none was taken. What is left at fast_hot is the residue pair at trial 128, centred about +0.5 mV off zero (-0.37 and +1.39 mV), together with the comparator's threshold in the core.
+
+Operating point of the converter decks at slow_cold
+---------------------------------------------------
+
+The first CI run with the resized comparator gave no figure for adc_dc, adc_wake and model_agree at slow_cold. In all three the operating point failed under dynamic gmin stepping, true gmin stepping and source stepping, and the transient start-up that follows stopped with a time step too small, while typical and fast_hot converged as before. At that point the logic's outputs are still undefined, so its bridges drive every control line to vdd/2, and at -40 C the nodes between off devices are held by almost nothing. The same deck, cut to 3 us and run with ngspice alone, failed in the same way, and with `.options rshunt=1e12` it converged in dynamic gmin stepping. The decks written by scripts/write_adc_decks.py, which model_agree uses as well, now carry that option. 1 TOhm leaks under 2 pA from a node at 1.32 V.
