@@ -74,10 +74,11 @@ def model_sample(folder):
     return {"figures": figures, "linearity": linearity, "sine": codes[count:], "name": folder.name}
 
 
-def model_samples(run):
-    folders = sorted({path.parent for path in Path(run).rglob("model_codes.txt")})
+def model_samples(run, corner="typical"):
+    folders = sorted({path.parent for path in Path(run).rglob("model_codes.txt")
+                      if path.parent.name == corner or path.parent.name.startswith(f"{corner}_sample_")})
     if not folders:
-        raise MeasurementError(f"{run} holds no model run")
+        raise MeasurementError(f"{run} holds no model run at {corner}")
     return [model_sample(folder) for folder in folders]
 
 
@@ -160,6 +161,7 @@ def main():
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     try:
         samples = model_samples(args.model)
         worst = linearity_plot(samples, out / "datasheet_linearity.png")

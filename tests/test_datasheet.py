@@ -76,3 +76,10 @@ def test_model_sample_against_another_printed_figure_fails(tmp_path):
 def test_empty_model_run_fails(tmp_path):
     with pytest.raises(MeasurementError):
         datasheet.model_samples(tmp_path)
+
+
+def test_model_samples_keep_to_their_corner(tmp_path):
+    model_folder(tmp_path, 0.0)
+    assert len(datasheet.model_samples(tmp_path, "typical")) == 1
+    with pytest.raises(MeasurementError):
+        datasheet.model_samples(tmp_path, "slow_cold")

@@ -41,69 +41,112 @@ The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit'
 
 signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
 
+## Model
+
+model/kolsar_model.sv is a real-number SystemVerilog model of the converter around the unchanged rtl/sar_logic.sv. It samples vin when rst falls, with the kT/C noise of top, top_lsb and ref, solves the charge equations of the three floating nodes at each trial code, and lets the comparator decide top against ref plus its offset and noise after its decision time. It runs in Icarus. Without a parameter file it is the ideal converter.
+
+The model bench (scripts/model.py) sets the model up at the run's corner and mismatch sample:
+
+- Every plate's capacitance comes from the cap_cmim instances of the extracted DAC that signoff hands the bench, at the corner's cap setting of the kit's models, with the extracted wiring folded onto the plates, onto the couplings between top, top_lsb and ref, or to ground. The device capacitance of the three nodes in the hold state comes from an AC run of the extracted core with the comparator.
+- Each unit's mismatch is drawn from the run's seed by the law of the kit's capacitor mismatch library (subcircuit cap_cmim), 1% over the square root of the area in um2.
+- The comparator's threshold, its decision time at a quarter-LSB residue and its noise estimate (.noise) come from one short ngspice run of the schematic comparator through the same header, so they carry the same sample's transistor mismatch.
+
+It then converts a ramp of 70 samples a code from 2 LSB below zero to 2 LSB above full scale (code-density DNL and endpoint INL) and a coherent sine of 401 cycles in 4096 samples at -0.3 dBFS (SNDR and ENOB), and prints the offset and gain error as well. scripts/linearity.py holds the measurement, with its tests in tests/test_linearity.py. model_agree (scripts/model_agree.py) converts the 16 DC inputs with the transistor converter and with the model at the same corner, without mismatch, and prints both code lists.
+
+## Logic
+
+benches/kolsar_logic_tb.sv is a self-checking testbench around the model. It converts every code centre, 200 random inputs and both ends of the range, sleeps and wakes with en rising at many phases of clk, and drops en in every cycle of a conversion. It checks each code, each done, the sleep levels, the timing of sample, rst and clk_cmp against the cycle table, and the first sampling instant after a wake. benches/sar_logic_reset_tb.sv holds en low, raises it and counts every output bit that is unknown from the first clock edge on, on the RTL and on the synthesised netlist with the kit's cell models. scripts/logic_bench.py runs both in Icarus as the bench `logic`.
+
+flow/run.py runs the stock OpenROAD flow of the PDK's platform on sar_logic with a 1 MHz clock to a routed block, then times the routed design with its extracted parasitics at the slow and the fast Liberty corner, one at a time, with a 5% derate. The SDC cuts en, which is synchronised inside, gives cmp its arrival after the falling edge and sets a clock gating check on the gate that forms clk_cmp. The block holds 160 cells on a die 122 um square.
+
+## Planted faults
+
+| Fault | Kind | Patch | Caught by |
+|---|---|---|---|
+| top_lsb_beside_ref | layout | top_lsb's track drawn beside ref | bridge_error (signoff/dac.toml) |
+| fast_leg_wrong_phase | circuit | vcm_gen's fast leg switched by the wrong phase | vcm_at_wake |
+| bridge_one_unit | circuit, moves the model | the bridge drawn as one unit | dnl |
+| done_after_wake | logic | result_valid left out of the clear | logic_failures |
+
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Keep the comparator's en_bar inverter, drop the stretch row from the pending list and record the slow_cold margin" (2026-12-25). In every bench of signoff/kolsar.toml the DAC core is its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's buffers are schematics. No figure comes from the model, which is not built yet.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Record the operating point that failed at slow_cold" (2026-12-25). In the transistor benches the DAC core is its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner.
 
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 |
-| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 |
-| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.02 ns | |
-| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.15 uW | | |
-| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.190 uA |
-| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.001 | 0.007 | 0.011 |
-| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | **1** | 0 |
-| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.8 mV | 7.4 mV |
-| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0 | 0.1 | 0 |
-| Comparator offset before trim, sigma of 30 samples (reported) | none | 8.6 mV | 8.2 mV | 8.5 mV |
-| Comparator noise, estimate from .noise (reported) | none | 369 uV | 252 uV | 491 uV |
-| DNL, INL, SNDR, model agreement | 0.5 LSB, 1 LSB, 46 dB, 1 LSB | not measured | | |
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 | transistors |
+| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 | transistors |
+| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.23 ns | | transistors |
+| DNL, worst of 30 (dnl) | at most 0.5 LSB | 0.24 | 0.27 | 0.26 | model |
+| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.25 | 0.21 | 0.25 | model |
+| SNDR at -0.3 dBFS, lowest of 30 (sndr, sndr_stretch) | at least 46 dB (48 stretch) | 48.6 dB | 48.9 dB | 48.2 dB | model |
+| Model against transistors, 16 inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | model and transistors |
+| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.25 uW | | | transistors |
+| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.220 uA | transistors |
+| Comparator offset before trim, sigma of 30 (comparator_offset_sigma) | reported | 3.4 mV | 4.0 mV | 3.7 mV | schematic comparator |
+| Comparator noise, estimate from .noise (comparator_noise) | reported | 345 uV | 238 uV | 467 uV | schematic comparator |
+| Logic testbench failures and conversions checked (logic_failures, logic_checked) | 0, at least 256 | 0, 506 | | | model and RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL and gate-level netlist |
+| Routing violations (flow_route) | 0 | 0 | | | stock flow |
+| Setup and hold slack, slow Liberty corner (flow_setup_slow, flow_hold_slow) | at least 0 | 97.4 ns, 0.41 ns | | | stock flow |
+| Setup and hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 | 98.7 ns, 0.14 ns | | | stock flow |
+| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.001 | 0.007 | 0.011 | extracted layout |
+| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | 0 | 1 | transistors |
+| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.8 mV | 7.4 mV | transistors |
+| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0.0 | 0.1 | 0.0 | transistors |
 
-signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 34,165 um2, and its planted layout fault is caught. signoff/kolsar.toml ends SIGNOFF OPEN: kick_decisions at slow_cold and the rows of the model, the logic bench and the flow are in `signoff/pending`. One of the 90 runs of cmp_offset (fast_hot, sample 16) stopped with a time step too small, so the reported offset at fast_hot is the sigma of 29 samples.
-
-At slow_cold the quarter-LSB decision sits within about 10 uV of the comparator's threshold in the core. dac_decide decides its -0.39 mV input right, but dac_kick decides its -0.41 mV input at trial 128 as a 1. The design notes hold the attempts made on it. The same runs print the figures the design review asked for. top_lsb stays within -0.33 and 0.80 V in adc_dc, where the negative extreme is a dip of a few nanoseconds right after sampling ends (held levels stay within -0.03 and 0.88 V in dac_transfer), and vcm sits within 7.4 mV of vref/2 at each first sampling instant.
+The last four rows are the project's own, from the plan's budgets. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 34,165 um2, and its layout fault is caught. signoff/kolsar.toml catches its three planted faults. The run ended SIGNOFF PASS for signoff/dac.toml and SIGNOFF OPEN for signoff/kolsar.toml, where kick_decisions at fast_hot is the only row that failed, and it stands in `signoff/pending`. The datasheet and the rerun of dac_kick and dac_decide at the corner crossings were still listed there at that commit.
 
 ### Power
 
 Total power is measured at typical as the sum of two transistor runs at the same corner, because the converter with its gate-level logic stops in ngspice at a clock edge. The first run converts code 136 with the co-simulated logic and averages the current from vdd and from vref over two conversions at 100 kS/s, after one settling conversion. The logic's kit output buffers draw from their own supply, which is not counted. The second run is the synthesised logic on the kit's standard cells with a 2 fF wire estimate on every net, driven by the same clock instants with 0.5 ns edges, by the same enable and by the first run's comparator output, and loaded by copies of the core's input stages on their own supply. Its power, with what the clock and comparator sources deliver, is taken under trap and under gear (reltol=1e-4 and a 5 ns step), and the larger is added. Each logic run must return the first run's code.
 
+Each analog block draws its vdd and vref through a zero-volt source of its own in the first run, so the power is split by block as well.
+
 | Part | uW |
 |---|---|
-| Core from vdd | 0.456 |
-| vref (mostly the vcm_gen divider) | 0.697 |
-| Logic, trap (gear: 0.982) | 0.992 |
-| Total | 2.145 |
+| Logic on kit cells, trap (gear: 0.983) | 0.992 |
+| vcm_gen divider, from vref | 0.552 |
+| Comparator | 0.347 |
+| Plate drivers and top_switch, from vdd | 0.211 |
+| Capacitor array, from vref | 0.145 |
+| Sample switch | 0.001 |
+| vcm_gen, from vdd | 0.000 |
+| Total | 2.247 |
 
 ### Corner crossings
 
-`make crossings` ran each block's shortest bench once at the crossings, at the commit "Run dac_kick at the corner crossings too" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
+`make crossings` ran each block's shortest bench once at the crossings with the resized comparator, at the commit "Merge the comparator resized for its offset, and take the sndr and kick_decisions rows off the pending list" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). dac_kick and dac_decide were then run again at the commit of the results above, once their decks set trtol=1 (`signoff sim -j 3 signoff/crossings/kolsar.toml dac_kick dac_decide --corner ff_low_hot,slow_cold_bcs,fast_hot_wcs`), and their rows below are from that run. The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
 
 | Bench | ff_low_hot | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|
-| cmp_decide, worst decision time over 0.3 to 0.8 V | 1.08 ns | 1.99 ns | 0.79 ns |
-| dac_decide, decide_ns | 0.99 ns | 1.83 ns | 0.79 ns |
-| dac_kick, wrong decisions | 0 | **1** | **2** |
+| cmp_decide, worst decision time over 0.3 to 0.8 V | 1.33 ns | 2.23 ns | 0.97 ns |
+| dac_decide, decide_ns | 1.35 ns | 2.23 ns | 1.07 ns |
+| dac_kick, wrong decisions | 0 | 0 | 0 |
 | dac_transfer, transition error / carry DNL | 0.12 / 0.06 LSB | 0.15 / 0.02 LSB | 0.14 / 0.03 LSB |
 | dac_transfer, vs settling | 0.013 LSB | 0.003 LSB | 0.015 LSB |
-| adc_sleep, sleep_ua | 0.164 | 0.0003 | 0.190 |
+| adc_sleep, sleep_ua | 0.186 | 0.0003 | 0.220 |
 | vcm_wake, vcm against vref/2 | 6.1 mV | 5.9 mV | 5.5 mV |
 | dac_bridge, bridge error | 0.011 LSB | 0.011 LSB | 0.007 LSB |
 
-Every break-before-make gap of dac_transfer is positive at the crossings, and every latch sits at a rail in sleep. dac_kick misses at slow_cold_bcs and fast_hot_wcs, which is the open kick_decisions fault and stands in `signoff/pending`.
+Every break-before-make gap of dac_transfer is positive at the crossings, and every latch sits at a rail in sleep. Every bench meets its bars at the three crossings. The one wrong quarter-LSB decision of kick_decisions is at fast_hot with the passives at typical, which CI runs.
 
 ## Use
 
-`make build` compiles the logic, writes its gate-level netlist and draws the DAC core. `make sim` converts the 16 DC inputs at the typical corner and prints the codes. `make rules` runs scripts/layout_rules.py on the drawn core. `make check` is the test command: it builds everything from source, runs the project's own tests and the rule script, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`. `make crossings` runs the shortest bench of each block at the corner crossings, outside CI.
+`make build` compiles the logic, writes its gate-level netlist and draws the DAC core. `make sim` converts the 16 DC inputs at the typical corner and prints the codes. `make model` runs the model bench once at typical without mismatch, `make logic` runs the logic testbench and the reset test, and `make flow` runs the stock OpenROAD flow into build/flow. `make rules` runs scripts/layout_rules.py on the drawn core. `make datasheet` runs the model bench (30 samples) and the power bench at typical, about 20 minutes, and remakes the datasheet's plots from them. `make check` is the test command: it builds everything from source, runs the project's own tests and the rule script, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`. `make crossings` runs the shortest bench of each block at the corner crossings, outside CI.
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3, for the layout script) and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3, for the layout script) and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
+
+The datasheet is doc/datasheet.rst.
 
 ## Notes
 
-The comparator's offset is reported before any trim and is not bound. Its noise is an estimate from a .noise run of each input pair held at the operating point of its integration phase, with the decision-done latch held open, since ngspice has no periodic noise analysis and its devices are silent in transient. At typical it is 369 uV, above the 0.3 mV of the plan's SNDR budget.
+The comparator's offset is reported before any trim and is not bound. It moves the whole transfer, and the model's SNDR row needs it small enough that a sine at -0.3 dBFS does not clip, which is why the comparator's input pairs and second stage are sized by their mismatch (design notes, comparator offset and device area). Its noise is an estimate from a .noise run of each input pair held at the operating point of its integration phase, with the decision-done latch held open, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 No feedback amplifier or self-biased block is present. The comparator is dynamic, vcm_gen is a switched resistor divider and every switch is driven from the logic, so no stability or start-up row applies.
 
+signoff's table labels every row of signoff/kolsar.toml as met or missed "on the schematic", although each bench simulates the DAC core's extraction, as the "extracted by Magic" header of its cells.spice shows. The source column above follows the netlists that were simulated.
+
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, makes a virtual environment with the packages of requirements.txt (numpy, pytest, klayout), and runs `make check`. The run of the results above took 21 min 52 s of wall time on 8 cores. The three longest simulations were adc_dc at slow_cold (about 1180 s), adc_power at typical (about 1030 s) and adc_dc at typical (about 1010 s), each on one thread.
+`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, makes a virtual environment with the packages of requirements.txt (numpy, pytest, klayout, matplotlib), and runs `make check`. The run of the results above took 37 min 13 s of wall time on 8 cores. The spec checks took 1416 s and the planted faults 748 s. The longest simulations were model_agree at slow_cold (about 1030 s), adc_power at typical (about 1000 s), model_agree at typical (about 980 s) and adc_dc at slow_cold (about 960 s), each on one thread. The run is longer than the plan's 30 minutes because model_agree repeats a whole adc_dc conversion set at each corner.
