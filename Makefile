@@ -1,12 +1,24 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build rtl gates layout sim logic model test rules check crossings flow datasheet clean
+# The benches' own scripts run as python3 under signoff, so they find the environment first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build rtl gates layout sim logic model test rules check crossings flow datasheet clean venv
 
 all: build
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/bin/python3
+
+$(VENV)/bin/python3: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 build: rtl gates layout
 
@@ -18,23 +30,23 @@ build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 
 gates: build/rtl/sar_logic_gates.spice
 
-build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scripts/gates_to_spice.py
+build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scripts/gates_to_spice.py | venv
 	mkdir -p build/rtl
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -s scripts/synth_sar_logic.ys
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_logic_gates.v $@
 
-sim: build
+sim: build venv
 	$(SIGNOFF) sim signoff/kolsar.toml adc_dc --corner typical
 
-logic: gates
+logic: gates venv
 	$(PYTHON) scripts/logic_bench.py --out build/logic
 
 # The model at typical with nominal capacitors and comparator, no mismatch draw
-model: layout
+model: layout venv
 	$(SIGNOFF) sim signoff/kolsar.toml model --corner typical --samples 0
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 layout: build/layout/dac.gds
@@ -45,7 +57,7 @@ build/layout/dac.gds: layout/dac.py
 doc/dac_layout.png: build/layout/dac.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
-rules: build/layout/dac.gds
+rules: build/layout/dac.gds venv
 	$(PYTHON) scripts/layout_rules.py $< --top dac
 
 check: build test rules
@@ -85,7 +97,7 @@ crossings: build
 
 # STOCK FLOW
 # The same script as the flow bench, run by hand into build/flow.
-flow:
+flow: venv
 	$(PYTHON) flow/run.py build/flow
 
 # DATASHEET PLOTS
@@ -93,7 +105,7 @@ flow:
 # that misses still leaves its records, which the plots show, so the runs' status is not used.
 DATASHEET_RUNS := build/datasheet
 
-datasheet: build
+datasheet: build venv
 	-$(SIGNOFF) sim -j 3 signoff/kolsar.toml model --corner typical --out $(DATASHEET_RUNS)/model
 	-$(SIGNOFF) sim signoff/kolsar.toml adc_power --corner typical --out $(DATASHEET_RUNS)/adc_power
 	$(PYTHON) scripts/datasheet.py --model $(DATASHEET_RUNS)/model \
