@@ -22,11 +22,16 @@ $(VENV)/bin/python3: requirements.txt
 
 build: rtl gates layout
 
-rtl: build/rtl/sar_logic.vvp
+rtl: build/rtl/sar_logic.vvp build/rtl/sar_logic_cosim.vvp
 
 build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The top that the co-simulated decks load
+build/rtl/sar_logic_cosim.vvp: benches/sar_logic_cosim.sv rtl/sar_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sar_logic_cosim -o $@ $^
 
 gates: build/rtl/sar_logic_gates.spice
 

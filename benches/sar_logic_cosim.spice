@@ -7,25 +7,25 @@ abridge_in [clk en cmp] [clk_dig en_dig cmp_dig] bridge_in
 
 * LOGIC
 alogic [clk_dig en_dig cmp_dig]
-+ [sample_dig rst_dig clk_cmp_dig cmp_en_dig vcm_en_dig vcm_fast_dig
++ [sample_dig rst_b_dig clk_cmp_dig cmp_en_dig vcm_en_dig vcm_fast_dig
 +  d7_dig d6_dig d5_dig d4_dig d3_dig d2_dig d1_dig d0_dig
 +  dout7_dig dout6_dig dout5_dig dout4_dig dout3_dig dout2_dig dout1_dig dout0_dig done_dig] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=100p
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic_cosim.vvp"] delay=100p
 
 * OUTPUT BRIDGES
 * An unknown output is driven to mid-supply, so it cannot pass for a valid level.
 abridge_out
-+ [sample_dig rst_dig clk_cmp_dig cmp_en_dig vcm_en_dig vcm_fast_dig
++ [sample_dig rst_b_dig clk_cmp_dig cmp_en_dig vcm_en_dig vcm_fast_dig
 +  d7_dig d6_dig d5_dig d4_dig d3_dig d2_dig d1_dig d0_dig
 +  dout7_dig dout6_dig dout5_dig dout4_dig dout3_dig dout2_dig dout1_dig dout0_dig done_dig]
-+ [sample_int rst_int clk_cmp_int cmp_en_int vcm_en_int vcm_fast_int
++ [sample_int rst_b_int clk_cmp_int cmp_en_int vcm_en_int vcm_fast_int
 +  d7_int d6_int d5_int d4_int d3_int d2_int d1_int d0_int
 +  dout7_int dout6_int dout5_int dout4_int dout3_int dout2_int dout1_int dout0_int done_int] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2} t_rise=50p t_fall=50p
 
 * OUTPUT DRIVERS
 xbuf_sample sample sample_int vdd vss sg13g2_buf_2
-xbuf_rst rst rst_int vdd vss sg13g2_buf_2
+xinv_rst rst rst_b_int vdd vss sg13g2_inv_2
 xbuf_clk_cmp clk_cmp clk_cmp_int vdd vss sg13g2_buf_2
 xbuf_cmp_en cmp_en cmp_en_int vdd vss sg13g2_buf_2
 xbuf_vcm_en vcm_en vcm_en_int vdd vss sg13g2_buf_2

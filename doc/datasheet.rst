@@ -100,7 +100,7 @@ A conversion takes ten clock cycles. The input is sampled at the falling clock e
 
 The sampled charge is set when rst falls. sample falls half a cycle later, so the charge injection of the input switch does not reach the top plate. vin must settle to within a quarter LSB while sample is high, which a source of 1 kOhm does at every corner.
 
-en is synchronised in two stages. After en rises, the first conversion tracks for six more cycles with vcm_fast high, so that vcm settles before the first sampling instant. That instant comes 8.5 to 9.5 us after en rises, depending on where en falls in the clock cycle, and the first done follows 8.5 us later, and it always carries a real result, never the cleared register. When en falls, every register is cleared at once, sample, clk_cmp and every plate driver go low and rst goes high, so top, ref and top_lsb are held at defined levels during sleep. A conversion cut short by en is lost and done does not rise for it.
+en is synchronised in two stages. After en rises, the first conversion tracks for six more cycles with vcm_fast high, so that vcm settles before the first sampling instant. That instant comes 8.5 to 9.5 us after en rises, depending on where en rises in the clock cycle, and the first done follows 8.5 us later, and it always carries a real result, never the cleared register. When en falls, every register is cleared at once, sample, clk_cmp and every plate driver go low and rst goes high, so top, ref and top_lsb are held at defined levels during sleep. A conversion cut short by en is lost and done does not rise for it.
 
 Electrical characteristics
 --------------------------

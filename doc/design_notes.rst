@@ -293,3 +293,12 @@ Operating point of the converter decks at slow_cold
 ---------------------------------------------------
 
 The first CI run with the resized comparator gave no figure for adc_dc, adc_wake and model_agree at slow_cold. In all three the operating point failed under dynamic gmin stepping, true gmin stepping and source stepping, and the transient start-up that follows stopped with a time step too small, while typical and fast_hot converged as before. At that point the logic's outputs are still undefined, so its bridges drive every control line to vdd/2, and at -40 C the nodes between off devices are held by almost nothing. The same deck, cut to 3 us and run with ngspice alone, failed in the same way, and with `.options rshunt=1e12` it converged in dynamic gmin stepping. The decks written by scripts/write_adc_decks.py, which model_agree uses as well, now carry that option. 1 TOhm leaks under 2 pA from a node at 1.32 V.
+
+This explanation was later found wrong, and the option is gone (see the next note).
+
+Logic outputs at the operating point
+------------------------------------
+
+A probe of the 3 us deck at slow_cold read the logic's outputs at the operating point. d_cosim holds every output low until its first time step, whatever Icarus has computed, so the bridges drove rst low, not to vdd/2. With rst low, top, ref and top_lsb float between off devices, and at -40 C the operating point has almost nothing to solve them by. Mapping inputs that ngspice has not yet driven to low inside Icarus changed nothing, for the same reason.
+
+The co-simulated decks now load benches/sar_logic_cosim.sv, a top around the unchanged sar_logic that sends rst across the bridge inverted, and a kit inverter (sg13g2_inv_2) turns it back in place of rst's buffer. Low then means the sleep level on every line, so the operating point holds top, ref and top_lsb at vcm and vss as in sleep. The 3 us deck at slow_cold on the extracted core then converged in dynamic gmin stepping without rshunt, and rshunt was taken out of the decks that scripts/write_adc_decks.py writes.

@@ -1,11 +1,11 @@
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from conversions import MeasurementError, column, crossings, read_code, read_table, value_at
+from ngspice_run import run_deck
+from write_adc_decks import COSIM_MODEL, cosim_include
 
 CODE = 136  # near mid-scale, one of the adc_dc inputs
 WAKE = 2e-6
@@ -28,8 +28,6 @@ LOGIC_SETTINGS = {
 }
 CLOCK_EDGE = {"core": 2e-9, "logic": 0.5e-9}
 
-FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|fatal|"
-                      r"no simulations run|cannot open|unable to open", re.I | re.M)
 
 
 # STIMULUS AND LOADS
@@ -270,37 +268,12 @@ def logic_power(table, vdd, start, stop):
 
 
 # RUNS
-def failure(log, status):
-    """Why an ngspice run is worthless, or an empty string."""
-    found = FAILURES.search(log)
-    if found:
-        return found.group(0).strip()
-    return f"exit status {status}" if status else ""
-
-
 def simulate(deck, folder, name, table_name, stop=STOP):
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    reason = failure((folder / f"{name}.log").read_text(errors="replace"), done.returncode)
-    if reason:
-        raise MeasurementError(f"ngspice run {name} failed ({reason}), see {folder / name}.log")
+    run_deck(deck, folder, name)
     table = read_table(folder / table_name)
     if column(table, "time")[-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"ngspice run {name} ended at {column(table, 'time')[-1]:g} s")
     return table
-
-
-def cosim_include(root, folder):
-    """The co-simulation include with its model file linked here, since ngspice lowers the case of sim_args."""
-    model = folder / "sar_logic.vvp"
-    model.unlink(missing_ok=True)
-    model.symlink_to(root / "build/rtl/sar_logic.vvp")
-    text = (root / "benches/sar_logic_cosim.spice").read_text()
-    text, count = re.subn(r'"\$ROOT/build/rtl/sar_logic\.vvp"', '"./sar_logic.vvp"', text)
-    if count != 1:
-        raise MeasurementError("the co-simulation include names no build/rtl/sar_logic.vvp")
-    (folder / "sar_logic_cosim.spice").write_text(text)
 
 
 def main():
@@ -315,7 +288,7 @@ def main():
     root = Path.cwd()
 
     try:
-        for needed in (root / "build/rtl/sar_logic.vvp", root / "build/rtl/sar_logic_gates.spice", kit_cells):
+        for needed in (root / COSIM_MODEL, root / "build/rtl/sar_logic_gates.spice", kit_cells):
             if not needed.is_file():
                 raise MeasurementError(f"{needed} is missing")
 

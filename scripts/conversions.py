@@ -2,9 +2,7 @@ import math
 import os
 import sys
 
-
-class MeasurementError(Exception):
-    pass
+from ngspice_run import MeasurementError
 
 
 # WAVEFORM TABLE

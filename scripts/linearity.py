@@ -2,9 +2,7 @@ import math
 
 import numpy as np
 
-
-class MeasurementError(Exception):
-    pass
+from ngspice_run import MeasurementError
 
 
 # RECORDS

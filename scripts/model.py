@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from linearity import MeasurementError, code_density, coherent_cycles, enob, read_record, sndr
+from linearity import code_density, coherent_cycles, enob, read_record, sndr
+from ngspice_run import MeasurementError, needed, printed_values, run_deck
 
 BOLTZMANN = 1.380649e-23
 BITS = 8
@@ -24,8 +25,6 @@ SINE_LEVEL_DB = -0.3
 MISMATCH = 0.01
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|fatal|"
-                      r"no simulations run|cannot open|unable to open|singular matrix", re.I | re.M)
 
 FLOATING = ("top", "top_lsb", "ref")
 PLATES = ("bm3", "bm2", "bm1", "bm0", "bs", "bl3", "bl2", "bl1", "bl0")
@@ -192,28 +191,7 @@ def devices_only(text):
 # NGSPICE
 def simulate(deck, folder, name):
     """Run one deck and return what it printed as 'name = value'."""
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    found = FAILURES.search(text)
-    if found or done.returncode:
-        reason = found.group(0).strip() if found else f"exit status {done.returncode}"
-        raise MeasurementError(f"ngspice run {name} failed ({reason}), see {folder / name}.log")
-    printed = {}
-    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.M):
-        try:
-            printed[key] = float(value)
-        except ValueError:
-            pass
-    return printed
-
-
-def needed(printed, names, run):
-    for name in names:
-        if name not in printed or not math.isfinite(printed[name]):
-            raise MeasurementError(f"ngspice run {run} gave no {name}")
-    return [printed[name] for name in names]
+    return printed_values(run_deck(deck, folder, name))
 
 
 DEVICE_DECK = """KOLSAR model: device capacitance on top, top_lsb and ref while the converter holds
@@ -581,7 +559,7 @@ def main():
     root = Path.cwd()
     try:
         settings = environment()
-        # Without a seed the row has no samples (model_agree, or a nominal run), and no
+        # Without a seed the row has no samples (adc_dc, or a nominal run), and no
         # capacitor mismatch is drawn.
         values, figures = model_parameters(settings, mismatch=settings["seed"] is not None)
         vref = values["vref"]

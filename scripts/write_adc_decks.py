@@ -1,5 +1,8 @@
+import re
 import sys
 from pathlib import Path
+
+from ngspice_run import MeasurementError
 
 # From en rising to the first sampling instant: two synchroniser edges, then eight cycles of tracking
 SAMPLE_DELAY = 9e-6
@@ -14,13 +17,9 @@ HEADER = """\
 .include $ROOT/benches/sar_logic_cosim.spice
 """
 
-COMMON = """
-* SOLVER
-* At slow_cold the operating point, with the logic's outputs still undefined, failed under gmin
-* and source stepping. 1 TOhm from every node to ground lets gmin stepping converge, and it
-* leaks under 2 pA a node.
-.options rshunt=1e12
+COSIM_MODEL = "build/rtl/sar_logic_cosim.vvp"
 
+COMMON = """
 * SUPPLIES
 vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
@@ -106,9 +105,35 @@ def adc_wake(sleep=4e-6):
     return deck + control("adc_wake.txt", start)
 
 
+def with_run_files(deck, header, kit_cells, netlist, root):
+    """A deck with the run's header, the kit's cells and the netlist in place of the ROOT includes."""
+    includes = {
+        ".include $ROOT/circuits/kolsar_core.spice":
+            f'.include "{header}"\n.include "{kit_cells}"\n.include "{netlist}"\n'
+            f'.include "{root}/circuits/kolsar_core.spice"',
+        ".include $ROOT/benches/sar_logic_cosim.spice": '.include "sar_logic_cosim.spice"',
+    }
+    for line, replacement in includes.items():
+        if deck.count(line) != 1:
+            raise MeasurementError(f"the deck has no single line {line}")
+        deck = deck.replace(line, replacement)
+    return deck
+
+
+def cosim_include(root, folder):
+    """The co-simulation include with its model linked into folder, since ngspice lowers the case of sim_args."""
+    model = folder / "sar_logic_cosim.vvp"
+    model.unlink(missing_ok=True)
+    model.symlink_to(root / COSIM_MODEL)
+    text = (root / "benches/sar_logic_cosim.spice").read_text()
+    text, count = re.subn(rf'"\$ROOT/{re.escape(COSIM_MODEL)}"', '"./sar_logic_cosim.vvp"', text)
+    if count != 1:
+        raise MeasurementError(f"the co-simulation include names no {COSIM_MODEL}")
+    (folder / "sar_logic_cosim.spice").write_text(text)
+
+
 def main(arguments):
     folder = Path(arguments[1]) if len(arguments) > 1 else Path("benches")
-    (folder / "adc_dc.sp").write_text(adc_dc(WAKE + SAMPLE_DELAY))
     (folder / "adc_wake.sp").write_text(adc_wake())
     return 0
 

@@ -190,14 +190,6 @@ def test_with_wires_rejects_a_broken_netlist():
         adc_power.with_wires(".subckt sar_logic_gates a vdd vss\n.ends\n")
 
 
-def test_failure_reads_the_log():
-    stopped = "doAnalyses: TRAN:  Timestep too small; time = 2.50095e-06\nrun simulation(s) aborted\n"
-    assert adc_power.failure(stopped, 0) == "Timestep too small"
-    assert adc_power.failure("Error: no such vector vdd_current\n", 0).startswith("Error")
-    assert adc_power.failure("No. of Data Rows : 3310\n", 1) == "exit status 1"
-    assert adc_power.failure("No. of Data Rows : 3310\n", 0) == ""
-
-
 def test_main_fails_without_the_signoff_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import ngspice_run  # noqa: E402
+import write_adc_decks  # noqa: E402
+from ngspice_run import MeasurementError  # noqa: E402
+
+DIVIDER = """divider of known ratio
+v1 a 0 1.2
+r1 a b 3k
+r2 b 0 1k
+.control
+op
+let ratio = v(b)/v(a)
+print ratio
+.endc
+.end
+"""
+
+
+def test_failure_reads_the_log():
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 2.50095e-06\nrun simulation(s) aborted\n"
+    assert ngspice_run.failure(stopped, 0) == "Timestep too small"
+    assert ngspice_run.failure("Error: no such vector vdd_current\n", 0).startswith("Error")
+    assert ngspice_run.failure("No. of Data Rows : 3310\n", 1) == "exit status 1"
+    assert ngspice_run.failure("No. of Data Rows : 3310\n", 0) == ""
+
+
+def test_printed_values_keep_the_last_of_each_name():
+    values = ngspice_run.printed_values("a = 1\nb = 2.5e-3\na = 3\nc = none\nnoise_total = 1e-4 V\n")
+    assert values == {"a": 3.0, "b": 2.5e-3}
+
+
+def test_needed_fails_on_a_missing_or_infinite_value():
+    assert ngspice_run.needed({"a": 1.0, "b": 2.0}, ["b", "a"], "run") == [2.0, 1.0]
+    with pytest.raises(MeasurementError):
+        ngspice_run.needed({"a": 1.0}, ["a", "b"], "run")
+    with pytest.raises(MeasurementError):
+        ngspice_run.needed({"a": float("nan")}, ["a"], "run")
+
+
+def test_run_deck_reads_a_divider(tmp_path):
+    values = ngspice_run.printed_values(ngspice_run.run_deck(DIVIDER, tmp_path, "divider"))
+    assert values["ratio"] == pytest.approx(0.25, rel=1e-6)
+    assert (tmp_path / "divider.sp").is_file() and (tmp_path / "divider.log").is_file()
+
+
+def test_run_deck_fails_on_an_error(tmp_path):
+    with pytest.raises(MeasurementError, match="broken"):
+        ngspice_run.run_deck(DIVIDER.replace("r2 b 0 1k", "r2 b 0 nomodel_here xyz"), tmp_path, "broken")
+
+
+def test_run_files_replace_each_include_once():
+    deck = write_adc_decks.adc_wake()
+    replaced = write_adc_decks.with_run_files(deck, "/run/header.sp", "/kit/cells.spice", "/run/cells.spice", "/root")
+    assert "$ROOT" not in replaced
+    assert '.include "/run/header.sp"' in replaced and '.include "sar_logic_cosim.spice"' in replaced
+    with pytest.raises(MeasurementError):
+        write_adc_decks.with_run_files(deck.replace(".include $ROOT/benches/sar_logic_cosim.spice", ""),
+                                       "h", "k", "n", "/root")
+
+
+def test_cosim_include_links_the_model(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    fake_root = tmp_path / "root"
+    (fake_root / "benches").mkdir(parents=True)
+    (fake_root / "build/rtl").mkdir(parents=True)
+    (fake_root / "benches/sar_logic_cosim.spice").write_text((root / "benches/sar_logic_cosim.spice").read_text())
+    (fake_root / write_adc_decks.COSIM_MODEL).write_text("vvp")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_adc_decks.cosim_include(fake_root, folder)
+    assert '"./sar_logic_cosim.vvp"' in (folder / "sar_logic_cosim.spice").read_text()
+    assert (folder / "sar_logic_cosim.vvp").read_text() == "vvp"
+    (fake_root / "benches/sar_logic_cosim.spice").write_text("* no model line\n")
+    with pytest.raises(MeasurementError):
+        write_adc_decks.cosim_include(fake_root, folder)
