@@ -242,6 +242,52 @@ The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law
 
 The DAC core measures 34,165 um2. The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
 
+Design budgets
+--------------
+
+We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 48
+
+   * - Quantity
+     - Limit
+     - Budget
+   * - DC code error, nominal devices, every corner
+     - 1 LSB
+     - 0.5 LSB, with a systematic offset within 1 mV and a gain error within 0.1%
+   * - First conversion after enable
+     - 1 LSB
+     - vcm within 100 mV of vref/2 and slewing less than 20 uV/ns at the first sampling instant
+   * - Decision time, quarter LSB, slow_cold, extracted DAC
+     - 10 ns
+     - 5 ns over a common mode of 0.3 to 0.8 V
+   * - Comparator kick, top against ref, during integration
+     - none
+     - 0.1 LSB at every code state and corner
+   * - DNL, worst of 30 mismatch samples
+     - 0.5 LSB
+     - 0.31 LSB random and 0.05 LSB from the bridge and Cp
+   * - Endpoint INL, worst of 30
+     - 1 LSB
+     - 0.3 LSB
+   * - SNDR, model, worst of 30, sine at -0.3 dBFS
+     - 46 dB (48 dB stretch)
+     - 48.5 dB, from 1.13 mV rms of quantisation, 0.3 mV rms of comparator noise and 0.15 mV rms of kT/C
+   * - Total power at typical, 100 kS/s
+     - 5 uW
+     - 2.5 uW: logic 1.2, vcm_gen 0.6, comparator 0.15, DAC from vref 0.1, drivers and leakage 0.4
+   * - Sleep current at fast_hot, analog blocks
+     - 1 uA
+     - 0.3 uA, with every latch at a rail
+   * - top_lsb while converting
+     - none
+     - within -0.03 and 0.92 V, so that its reset NMOS stays off and its junction reverse-biased
+   * - Input bus and top-plate switches
+     - none
+     - settle to 0.25 LSB within 1 us behind 1 kOhm, with a bus time constant under 20 ns
+
 Figures
 -------
 

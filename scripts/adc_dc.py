@@ -1,32 +1,56 @@
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model
 import write_adc_decks
-from conversions import conversions, figures, ideal_code, read_table
+from conversions import conversions, ideal_code, read_table, summary
 from ngspice_run import MeasurementError, needed, printed_values, run_deck
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def transistors(settings, root):
-    """The 16 DC inputs converted by the transistor core with co-simulated logic."""
+    """The 16 DC inputs converted by the transistor core with co-simulated logic.
+
+    The inputs run in four decks side by side, one ngspice thread each. Every deck but the
+    first converts the input before its first one as a lead, so that each input follows
+    the same conversion as in one deck of all 16.
+    """
     folder = settings["folder"]
     kit_cells = Path(settings["pdk_root"], KIT_CELLS)
     for path in (root / write_adc_decks.COSIM_MODEL, kit_cells):
         if not path.is_file():
             raise MeasurementError(f"{path} is missing")
     write_adc_decks.cosim_include(root, folder)
-    deck = write_adc_decks.adc_dc(write_adc_decks.WAKE + write_adc_decks.SAMPLE_DELAY)
-    deck = write_adc_decks.with_run_files(deck, settings["header"], kit_cells, settings["netlist"], root)
-    log = run_deck(deck, folder, "adc_dc")
+    parts = write_adc_decks.adc_dc_parts()
 
-    table = read_table(folder / "adc_dc.txt")
-    printed = figures(table, settings["vdd"], expected=len(write_adc_decks.CODES))
-    extremes = needed(printed_values(log), ["top_lsb_min_v", "top_lsb_max_v"], "adc_dc")
-    printed.update(top_lsb_min_v=extremes[0], top_lsb_max_v=extremes[1])
-    return printed, [item["vin"] for item in conversions(table, settings["vdd"])]
+    def convert(number):
+        codes, lead = parts[number]
+        name = f"adc_dc_{number + 1}"
+        deck = write_adc_decks.adc_dc(codes, f"{name}.txt", lead)
+        deck = write_adc_decks.with_run_files(deck, settings["header"], kit_cells, settings["netlist"], root)
+        log = run_deck(deck, folder, name)
+        results = conversions(read_table(folder / f"{name}.txt"), settings["vdd"])
+        expected = len(codes) + (lead is not None)
+        if len(results) != expected:
+            raise MeasurementError(f"{name}: {len(results)} conversions finished, {expected} expected")
+        extremes = needed(printed_values(log), ["top_lsb_min_v", "top_lsb_max_v"], name)
+        return results[len(results) - len(codes):], extremes
+
+    with ThreadPoolExecutor(len(parts)) as pool:
+        runs = [pool.submit(convert, number) for number in range(len(parts))]
+    results, lows, highs = [], [], []
+    for run in runs:
+        part, (low, high) = run.result()
+        results += part
+        lows.append(low)
+        highs.append(high)
+
+    printed = summary(results)
+    printed.update(top_lsb_min_v=min(lows), top_lsb_max_v=max(highs))
+    return printed, [item["vin"] for item in results]
 
 
 def model_codes(settings, root, inputs):

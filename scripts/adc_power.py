@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from conversions import MeasurementError, column, crossings, read_code, read_table, value_at
@@ -305,9 +306,13 @@ def main():
         # GATE-LEVEL LOGIC UNDER TWO SETTINGS
         gates = folder / "sar_logic_gates.spice"
         gates.write_text(with_wires((root / "build/rtl/sar_logic_gates.spice").read_text()))
-        for setting in LOGIC_SETTINGS:
-            logic = simulate(logic_deck(header, kit_cells, gates, root, cmp_pwl, setting),
-                             folder, f"logic_{setting}", f"logic_{setting}.txt")
+        # The two settings run side by side, one ngspice thread each.
+        with ThreadPoolExecutor(len(LOGIC_SETTINGS)) as pool:
+            runs = {setting: pool.submit(simulate, logic_deck(header, kit_cells, gates, root, cmp_pwl, setting),
+                                         folder, f"logic_{setting}", f"logic_{setting}.txt")
+                    for setting in LOGIC_SETTINGS}
+        for setting, run in runs.items():
+            logic = run.result()
             supply_check(logic, vdd)
             code = read_code(logic, stop + 100e-9, vdd)
             if code != printed["code"]:

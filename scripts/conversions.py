@@ -121,19 +121,25 @@ def worst_error(results):
 
 
 # FIGURES
-def figures(table, vdd, expected=None, wake=False):
-    results = conversions(table, vdd)
-    if expected is not None and len(results) != expected:
-        raise MeasurementError(f"{len(results)} conversions finished, {expected} expected")
+def summary(results):
+    """The worst code error, and each conversion's code with its ideal, in order."""
     printed = {"code_error_lsb": worst_error(results), "conversions": len(results)}
     for number, item in enumerate(results):
         printed[f"code_{number:02d}"] = item["code"]
         printed[f"ideal_{number:02d}"] = ideal_code(item["vin"], item["vref"])
-    vcm = optional_column(table, "vcm")
-    if vcm is not None:
+    if all("vcm" in item for item in results):
         printed["vcm_sample_min_v"] = min(item["vcm"] for item in results)
         printed["vcm_sample_max_v"] = max(item["vcm"] for item in results)
+    return printed
+
+
+def figures(table, vdd, expected=None, wake=False):
+    results = conversions(table, vdd)
+    if expected is not None and len(results) != expected:
+        raise MeasurementError(f"{len(results)} conversions finished, {expected} expected")
+    printed = summary(results)
     if wake:
+        vcm = optional_column(table, "vcm")
         time = column(table, "time")
         wakes = crossings(time, column(table, "en"), 0.5 * vdd, rising=True)
         if not wakes:

@@ -80,12 +80,23 @@ print top_lsb_min_v top_lsb_max_v
 """
 
 
-def adc_dc(first_sample, period=10e-6, wake=WAKE):
-    deck = "KOLSAR adc_dc: 16 DC inputs at code centres, transistors with co-simulated logic\n" + HEADER + COMMON
+def adc_dc(codes, table, lead=None, period=10e-6, wake=WAKE):
+    """Conversions of code centres after a wake. A lead code is converted first and read by nobody."""
+    sequence = ([lead] if lead is not None else []) + list(codes)
+    first_sample = wake + SAMPLE_DELAY
+    deck = "KOLSAR adc_dc: DC inputs at code centres, transistors with co-simulated logic\n" + HEADER + COMMON
     deck += f"ven en_source 0 pwl(0 0 {wake:.9g} 0 {wake + 2e-9:.9g} {{vdd}})\n"
-    deck += f"vin vin_source 0 {input_steps(CODES, first_sample + 3e-6, period)}\n"
-    stop = first_sample + (len(CODES) - 1) * period + 9.5e-6
-    return deck + control("adc_dc.txt", stop)
+    deck += f"vin vin_source 0 {input_steps(sequence, first_sample + 3e-6, period)}\n"
+    stop = first_sample + (len(sequence) - 1) * period + 9.5e-6
+    return deck + control(table, stop)
+
+
+def adc_dc_parts(parts=4):
+    """CODES in runs of equal length, each after a lead conversion of the code before it in CODES."""
+    size = len(CODES) // parts
+    if size * parts != len(CODES):
+        raise ValueError(f"{len(CODES)} codes do not split into {parts} runs")
+    return [(CODES[start:start + size], CODES[start - 1] if start else None) for start in range(0, len(CODES), size)]
 
 
 def adc_wake(sleep=4e-6):

@@ -78,3 +78,22 @@ def test_cosim_include_links_the_model(tmp_path):
     (fake_root / "benches/sar_logic_cosim.spice").write_text("* no model line\n")
     with pytest.raises(MeasurementError):
         write_adc_decks.cosim_include(fake_root, folder)
+
+
+def test_adc_dc_parts_keep_each_input_after_its_neighbour():
+    parts = write_adc_decks.adc_dc_parts()
+    assert [code for codes, _ in parts for code in codes] == write_adc_decks.CODES
+    assert parts[0][1] is None
+    for (before, _), (codes, lead) in zip(parts, parts[1:]):
+        assert lead == before[-1]
+    with pytest.raises(ValueError):
+        write_adc_decks.adc_dc_parts(parts=3)
+
+
+def test_adc_dc_deck_converts_the_lead_first():
+    deck = write_adc_decks.adc_dc([52, 69], "part.txt", lead=35)
+    source = next(line for line in deck.splitlines() if line.startswith("vin "))
+    assert source.index("35.5*vref") < source.index("52.5*vref") < source.index("69.5*vref")
+    assert "wrdata part.txt" in deck
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(write_adc_decks.WAKE + write_adc_decks.SAMPLE_DELAY + 2 * 10e-6 + 9.5e-6)
