@@ -27,6 +27,52 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 | kolsar_core | circuits/kolsar_core.spice | The analog top level |
 | sar_logic | rtl/sar_logic.sv | Sequencer and successive-approximation register |
 
+## Results
+
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Record the operating point that failed at slow_cold" (2026-12-25). In the transistor benches the DAC core is its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 | transistors |
+| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 | transistors |
+| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.23 ns | | transistors |
+| DNL, worst of 30 (dnl) | at most 0.5 LSB | 0.24 | 0.27 | 0.26 | model |
+| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.25 | 0.21 | 0.25 | model |
+| SNDR at -0.3 dBFS, lowest of 30 (sndr, sndr_stretch) | at least 46 dB (48 stretch) | 48.6 dB | 48.9 dB | 48.2 dB | model |
+| Model against transistors, 16 inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | model and transistors |
+| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.25 uW | | | transistors |
+| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.220 uA | transistors |
+| Comparator offset before trim, sigma of 30 (comparator_offset_sigma) | reported | 3.4 mV | 4.0 mV | 3.7 mV | schematic comparator |
+| Comparator noise, estimate from .noise (comparator_noise) | reported | 345 uV | 238 uV | 467 uV | schematic comparator |
+| Logic testbench failures and conversions checked (logic_failures, logic_checked) | 0, at least 256 | 0, 506 | | | model and RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL and gate-level netlist |
+| Routing violations (flow_route) | 0 | 0 | | | stock flow |
+| Setup and hold slack, slow Liberty corner (flow_setup_slow, flow_hold_slow) | at least 0 | 97.4 ns, 0.41 ns | | | stock flow |
+| Setup and hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 | 98.7 ns, 0.14 ns | | | stock flow |
+| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.001 | 0.007 | 0.011 | extracted layout |
+| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | 0 | 1 | transistors |
+| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.8 mV | 7.4 mV | transistors |
+| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0.0 | 0.1 | 0.0 | transistors |
+
+The last four rows are the project's own, from the plan's budgets. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 34,165 um2, and its layout fault is caught. signoff/kolsar.toml catches its three planted faults. The run ended SIGNOFF PASS for signoff/dac.toml and SIGNOFF OPEN for signoff/kolsar.toml, where kick_decisions at fast_hot is the only row that failed, and it stands in `signoff/pending`. The datasheet and the rerun of dac_kick and dac_decide at the corner crossings were still listed there at that commit.
+
+## Use
+
+Two commands cover a fresh clone. Each makes the Python environment in build/venv from requirements.txt when it is missing.
+
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make sim` | Builds the logic and the DAC core, then converts the 16 DC inputs at typical with the transistors and then with the model (the adc_dc bench) | SIM_TIME |
+| `make test` | Runs the project's own tests (pytest) | under a minute |
+
+`make sim` prints every code when it ends. The full list, with the model's codes beside the transistors', is in build/sim/spec/values.csv, and the run's decks, waveforms and logs are in build/sim/spec/adc_dc/typical/.
+
+The other targets: `make build` compiles the logic, writes its gate-level netlist and draws the DAC core. `make model` runs the model bench once at typical without mismatch, `make logic` runs the logic testbench and the reset test, and `make flow` runs the stock OpenROAD flow into build/flow. `make rules` runs scripts/layout_rules.py on the drawn core. `make datasheet` runs the model bench (30 samples) and the power bench at typical, about 20 minutes, and remakes the datasheet's plots from them. `make check` builds everything from source, runs `make test` and the rule script, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`. `make crossings` runs the shortest bench of each block at the corner crossings, outside CI.
+
+The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3, for the layout script), the IHP SG13G2 PDK under `PDK_ROOT`, and python3 with its venv module. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
+
+The datasheet is doc/datasheet.rst.
+
 ## Layout
 
 The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`.
@@ -68,36 +114,7 @@ flow/run.py runs the stock OpenROAD flow of the PDK's platform on sar_logic with
 | bridge_one_unit | circuit, moves the model | the bridge drawn as one unit | dnl |
 | done_after_wake | logic | result_valid left out of the clear | logic_failures |
 
-## Results
-
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Record the operating point that failed at slow_cold" (2026-12-25). In the transistor benches the DAC core is its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner.
-
-| Row | Limit | typical | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 | transistors |
-| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 | transistors |
-| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.23 ns | | transistors |
-| DNL, worst of 30 (dnl) | at most 0.5 LSB | 0.24 | 0.27 | 0.26 | model |
-| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.25 | 0.21 | 0.25 | model |
-| SNDR at -0.3 dBFS, lowest of 30 (sndr, sndr_stretch) | at least 46 dB (48 stretch) | 48.6 dB | 48.9 dB | 48.2 dB | model |
-| Model against transistors, 16 inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | model and transistors |
-| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.25 uW | | | transistors |
-| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.220 uA | transistors |
-| Comparator offset before trim, sigma of 30 (comparator_offset_sigma) | reported | 3.4 mV | 4.0 mV | 3.7 mV | schematic comparator |
-| Comparator noise, estimate from .noise (comparator_noise) | reported | 345 uV | 238 uV | 467 uV | schematic comparator |
-| Logic testbench failures and conversions checked (logic_failures, logic_checked) | 0, at least 256 | 0, 506 | | | model and RTL |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL and gate-level netlist |
-| Routing violations (flow_route) | 0 | 0 | | | stock flow |
-| Setup and hold slack, slow Liberty corner (flow_setup_slow, flow_hold_slow) | at least 0 | 97.4 ns, 0.41 ns | | | stock flow |
-| Setup and hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 | 98.7 ns, 0.14 ns | | | stock flow |
-| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.001 | 0.007 | 0.011 | extracted layout |
-| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | 0 | 1 | transistors |
-| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.8 mV | 7.4 mV | transistors |
-| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0.0 | 0.1 | 0.0 | transistors |
-
-The last four rows are the project's own, from the plan's budgets. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 34,165 um2, and its layout fault is caught. signoff/kolsar.toml catches its three planted faults. The run ended SIGNOFF PASS for signoff/dac.toml and SIGNOFF OPEN for signoff/kolsar.toml, where kick_decisions at fast_hot is the only row that failed, and it stands in `signoff/pending`. The datasheet and the rerun of dac_kick and dac_decide at the corner crossings were still listed there at that commit.
-
-### Power
+## Power
 
 Total power is measured at typical as the sum of two transistor runs at the same corner, because the converter with its gate-level logic stops in ngspice at a clock edge. The first run converts code 136 with the co-simulated logic and averages the current from vdd and from vref over two conversions at 100 kS/s, after one settling conversion. The logic's kit output buffers draw from their own supply, which is not counted. The second run is the synthesised logic on the kit's standard cells with a 2 fF wire estimate on every net, driven by the same clock instants with 0.5 ns edges, by the same enable and by the first run's comparator output, and loaded by copies of the core's input stages on their own supply. Its power, with what the clock and comparator sources deliver, is taken under trap and under gear (reltol=1e-4 and a 5 ns step), and the larger is added. Each logic run must return the first run's code.
 
@@ -114,7 +131,7 @@ Each analog block draws its vdd and vref through a zero-volt source of its own i
 | vcm_gen, from vdd | 0.000 |
 | Total | 2.247 |
 
-### Corner crossings
+## Corner crossings
 
 `make crossings` ran each block's shortest bench once at the crossings with the resized comparator, at the commit "Merge the comparator resized for its offset, and take the sndr and kick_decisions rows off the pending list" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). dac_kick and dac_decide were then run again at the commit of the results above, once their decks set trtol=1 (`signoff sim -j 3 signoff/crossings/kolsar.toml dac_kick dac_decide --corner ff_low_hot,slow_cold_bcs,fast_hot_wcs`), and their rows below are from that run. The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
 
@@ -130,14 +147,6 @@ Each analog block draws its vdd and vref through a zero-volt source of its own i
 | dac_bridge, bridge error | 0.011 LSB | 0.011 LSB | 0.007 LSB |
 
 Every break-before-make gap of dac_transfer is positive at the crossings, and every latch sits at a rail in sleep. Every bench meets its bars at the three crossings. The one wrong quarter-LSB decision of kick_decisions is at fast_hot with the passives at typical, which CI runs.
-
-## Use
-
-`make build` compiles the logic, writes its gate-level netlist and draws the DAC core. `make sim` converts the 16 DC inputs at the typical corner and prints the codes. `make model` runs the model bench once at typical without mismatch, `make logic` runs the logic testbench and the reset test, and `make flow` runs the stock OpenROAD flow into build/flow. `make rules` runs scripts/layout_rules.py on the drawn core. `make datasheet` runs the model bench (30 samples) and the power bench at typical, about 20 minutes, and remakes the datasheet's plots from them. `make check` is the test command: it builds everything from source, runs the project's own tests and the rule script, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`. `make crossings` runs the shortest bench of each block at the corner crossings, outside CI.
-
-The project needs `signoff`, the sign-off command of this machine, together with ngspice (with XSPICE d_cosim), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python3, for the layout script) and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, which CI prints.
-
-The datasheet is doc/datasheet.rst.
 
 ## Notes
 
