@@ -36,11 +36,10 @@ xl0a top_lsb bl0 cap_cmim w=5.5u l=5.5u
 xterm top_lsb vss cap_cmim w=5.5u l=5.5u
 
 * BRIDGE
-* Cb = (16 Cu + Cp)/15 less the wiring from top_lsb to top (scripts/bridge_size.py on the
-* extracted core): Cp = 38.2 fF and 2.1 fF of wiring to top give 49.8 fF, a 5.71 um square.
-* dac_bridge read that square 0.045 LSB heavy, from wiring the formula leaves out, so one
-* side is 20 nm short. The bottom plate faces top, where parasitics only attenuate the residue.
-xbridge top_lsb top cap_cmim w=5.71u l=5.69u
+* scripts/bridge_size.py on the extracted core, with every plate's wiring to top, ref and top_lsb
+* counted: 784.8 fF on top_lsb and 2.3 fF of wiring to top give 49.96 fF, 5.72 by 5.715 um. The
+* bottom plate faces top, where parasitics only attenuate the residue.
+xbridge top_lsb top cap_cmim w=5.72u l=5.715u
 
 * REFERENCE
 * Cr = 16 Cu + 15/16 Cb = 786.9 fF, which is 17 units. Top and ref carry the same wire estimate.

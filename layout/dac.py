@@ -30,7 +30,8 @@ VIAS = {
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 
 UNIT = 5.5          # cap_cmim unit, um
-BRIDGE = (5.71, 5.69)  # w, l
+# scripts/bridge_size.py on the extraction of this drawing (signoff extract signoff/dac.toml dac)
+BRIDGE = (5.72, 5.715)  # w, l
 PITCH = 10.0        # array site
 TRACK = 0.7         # metal2 to metal4 line pitch
 WIRE = 0.3
@@ -77,6 +78,10 @@ class Sheet:
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(0, mirror, x, y)))
 
 
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
 def kit_cell(name, **params):
     return LAYOUT.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
 
@@ -93,9 +98,11 @@ def active_box(cell):
 
 TRACKS = ["vref", "sample", "vs", "bit", "up_b", "pass_p", "sample_b", "track", "hold",
           "hold_b", "up", "down_b", "down", "pass_n", "bp"]
-# In top_switch no rst line crosses top or ref, and top_lsb keeps to the left of the devices.
-ALIASES = {"top_lsb": "bit", "rst_b": "pass_p", "vcm": "track", "top": "hold_b", "ref": "down_b",
-           "rst": "bp", "ref_plate": "bp"}
+# top_switch is drawn as two mirror halves, ref left and top right, whose lines share one
+# track. Every line that top or ref could see has a vss track on each side of it.
+ALIASES = {"top_lsb": "up_b", "vcm": "sample_b", "top": "hold", "ref": "hold", "rst_b": "up",
+           "rst": "down_b", "ref_plate": "bp"}
+SHIELDS = ["bit", "pass_p", "track", "hold_b", "down"]
 RAILS = {"p": "vdd", "n": "vss"}
 
 VSS_RAIL = (0.35, 1.25)
@@ -117,15 +124,24 @@ class Device:
         self.active = active_box(self.cell)
 
 
-def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, leftward=()):
-    """A row cell typed out from its columns: each a pair (pmos, nmos), either may be None."""
-    sheet = Sheet(name)
+def column_centres(columns, lead=0.0):
     halves = [max(d.active.width() / 2 for d in pair if d) for pair in columns]
     centres, x = [], 0.9 + lead
     for half in halves:
         x += half + 0.35 + 0.15
         centres.append(x)
         x += half + 0.35 + 0.15 + 0.7
+    return centres, halves, x
+
+
+def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=None):
+    """A row cell typed out from its columns: each a pair (pmos, nmos), either may be None.
+
+    runs stretches a net's track to cover the given span, for a line that lands beyond its devices.
+    """
+    sheet = Sheet(name)
+    runs = runs or {}
+    centres, halves, x = column_centres(columns, lead)
     right_edge = max(width or 0, x + 0.2)
 
     # TERMINALS
@@ -225,9 +241,13 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, leftwar
             assert track_y(nets["p"]) > track_y(nets["n"]), (name, index, slot, nets)
 
     # TRACKS
+    extents = {}
     for net, xs in tracked.items():
         y = track_y(net)
-        x0, x1 = (0.0, right_edge) if net in shared else (0.0 if net in leftward else min(xs) - 0.2, max(xs) + 0.2)
+        x0, x1 = (0.0, right_edge) if net in shared else (min(xs) - 0.2, max(xs) + 0.2)
+        if net in runs:
+            x0, x1 = min(x0, runs[net][0]), max(x1, runs[net][1])
+        extents[net] = (x0, x1)
         sheet.hline("metal3", x0, x1, y)
         for x in xs:
             sheet.via("metal2", x, y)
@@ -246,9 +266,6 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, leftwar
         x += 6.0
     sheet.box("nwell", 0.0, P_BOTTOM - 0.6, right_edge, ROW_HEIGHT)
     sheet.box("psd", 0.0, P_BOTTOM - 0.4, right_edge, P_BOTTOM + 4.4)
-    extents = {net: (0.0, right_edge) if net in shared else (min(xs) - 0.2, max(xs) + 0.2)
-               for net, xs in tracked.items()}
-    extents.update({net: (0.0, max(tracked[net]) + 0.2) for net in leftward})
     return sheet, right_edge, extents, pin_x
 
 
@@ -289,18 +306,28 @@ def plate_switch(name, track_input, bit="bit"):
 
 
 def reset_switch():
+    """top_switch with the landing points of the top_lsb, top and ref lines."""
     columns = [
-        (None, nmos("vss", "rst", "top_lsb", w=0.15)),
+        (None, nmos("ref", "rst", "ref_stack", w=1)),
+        (pmos("ref", "rst_b", "vcm", w=1, l=0.26), nmos("ref_stack", "rst", "vcm", w=1)),
         (pmos("vdd", "rst", "rst_b"), nmos("vss", "rst", "rst_b")),
+        (None, nmos("vss", "rst", "top_lsb", w=0.15)),
         (pmos("vcm", "rst_b", "top", w=1, l=0.26), nmos("vcm", "rst", "top_stack", w=1)),
         (None, nmos("top_stack", "rst", "top", w=1)),
-        (pmos("vcm", "rst_b", "ref", w=1, l=0.26), nmos("vcm", "rst", "ref_stack", w=1)),
-        (None, nmos("ref_stack", "rst", "ref", w=1)),
     ]
-    # The top-plate lines land on the tracks left of the devices, away from rst and rst_b.
-    return switch_cell("top_switch", columns, shared=["top", "ref"], width=46.0, lead=30.0, leftward=["top_lsb"])
+    lead = DESCENT_MARGIN + 1.5
+    centres, _, _ = column_centres(columns, lead)
+    axis = (centres[1] + centres[4]) / 2
+    descents = {"ref": DESCENT_MARGIN, "top": 2 * axis - DESCENT_MARGIN}
+    descents["top_lsb"] = descents["top"] + LSB_DESCENT_STEP
+    width = descents["top_lsb"] + 2.5
+    runs = {net: (x - 0.2, x + 0.2) for net, x in descents.items()}
+    sheet, width, extents, pins = switch_cell("top_switch", columns, width=width, lead=lead, runs=runs)
 
-
+    # SHIELDS
+    for track in SHIELDS:
+        sheet.hline("metal3", 0.0, width, track_y(track))
+    return sheet, width, extents, pins, descents
 def reference_plate():
     columns = [(None, nmos("vss", "vdd", "ref_plate", w=2)) for _ in range(3)]
     return switch_cell("ref_plate", columns, pins=["ref_plate"], width=PITCH)
@@ -311,6 +338,7 @@ def reference_plate():
 # bottom plate drops through a via stack to a metal3 track under its column, and the tracks
 # end on metal4 buses below the array. Dummy units have both plates on vss.
 
+SHIELD_SPAN = (5.0, 10.5)     # metal4 shield under a strap, from a row's lower edge
 CENTROID = ["3231", "2303", "3s32", "1323"]      # rows top to bottom, common centroid
 MSB = {"3": "bm3", "2": "bm2", "1": "bm1", "0": "bm0", "s": "bs"}
 LSB = {"3": "bl3", "2": "bl2", "1": "bl1", "0": "bl0", "s": "vss"}
@@ -356,7 +384,7 @@ def capacitor_array(sheet, x0, y0):
                 sheet.via("metal5", *corner)
                 sheet.via("topmetal1", *corner)
                 sheet.box("topmetal2", corner[0] - 1.0, corner[1] - 1.0, x + PITCH + UNIT / 2, corner[1] + 1.0)
-                centre = (x + BRIDGE[0] / 2, y + BRIDGE[1] / 2)
+                centre = (x + snap(BRIDGE[0] / 2), y + snap(BRIDGE[1] / 2))
                 straps.setdefault(index, (strap_net, []))[1].append(centre)
                 sheet.via("topmetal1", *centre)
                 continue
@@ -374,7 +402,39 @@ def capacitor_array(sheet, x0, y0):
                 sheet.via("topmetal1", *centre)
         for net, top in reach.items():
             tracks.append((net, track_x[net], top))
+
+        # STRAP SHIELDS
+        # Between two rows the tracks are bare under the strap, so a metal4 sheet on vss covers
+        # them there. Under a unit its own bottom plate does that.
+        if strap_net != "vss":
+            for row in range(ROWS + 1):
+                low, high = y0 + row * PITCH + SHIELD_SPAN[0], y0 + row * PITCH + SHIELD_SPAN[1]
+                sheet.box("metal4", x + 0.3, low, x + 4.3, high)
+                sheet.via("metal3", track_x["vss"], (low + high) / 2)
+
+        # BRIDGE SHIELD
+        # A vss line on metal5 stands between the bridge, whose bottom plate is top, and the LSB units.
+        if "bridge" in plates:
+            row = sites.index("bridge")
+            strip = x - 2.25
+            low, high = y0 + row * PITCH - 4.0, y0 + (row + 1) * PITCH - 0.3
+            link = y0 + row * PITCH + (SHIELD_SPAN[0] + SHIELD_SPAN[1]) / 2
+            sheet.vline("metal5", strip, low, high, 1.0)
+            sheet.via("metal4", strip, link)
+            sheet.hline("metal4", strip - 0.3, x + 1.0, link, 0.6)
+
+            # and another between the bridge's landing on top and the MSB units beside it
+            strip, link = x + 8.8, link - PITCH
+            sheet.vline("metal5", strip, low, high, 0.4)
+            sheet.via("metal4", strip, link)
+            sheet.hline("metal4", x + 4.0, strip + 0.2, link, 0.6)
     return tracks, straps
+
+
+# TOP PLATE DESCENTS
+# ref lands at the left end of top_switch and top at the mirror point beyond the devices.
+DESCENT_MARGIN = 6.0
+LSB_DESCENT_STEP = 12.0
 
 
 # CORE
@@ -383,8 +443,6 @@ SWITCH_ROWS = [["top_switch", "d7", "d6", "d5"], ["d4", "cs", "d3"], ["d2", "d1"
 JOINED = {"vss": 1.0, "vdd": 2.0, "vref": 3.0, "sample": 4.0, "vs": 5.0}     # straps left of the rows
 PLATES = {"d7": "bm3", "d6": "bm2", "d5": "bm1", "d4": "bm0", "cs": "bs",
           "d3": "bl3", "d2": "bl2", "d1": "bl1", "d0": "bl0"}
-# Coupling from top_lsb to ref moves ref with the LSB code, so ref is kept farthest from it
-DESCENTS = {"top_lsb": 0, "top": 1, "ref": 2}      # topmetal2 drops to top_switch, left of the array
 
 
 def draw():
@@ -396,7 +454,8 @@ def draw():
     msb, lsb, cs = plate_switch("plate_switch_msb", True), plate_switch("plate_switch_lsb", False), \
         plate_switch("plate_switch_cs", True, bit="vss")
     cells = {bit: cs if bit == "cs" else msb if bit in ("d7", "d6", "d5", "d4") else lsb for bit in BITS}
-    cells["top_switch"], cells["ref_plate"] = reset_switch(), reference_plate()
+    *cells["top_switch"], descents = reset_switch()
+    cells["ref_plate"] = reference_plate()
     links = []
     for index, names in enumerate(SWITCH_ROWS):
         # the lowest row is set off by half a site, so that its plate lines pass beside the middle row's
@@ -415,6 +474,10 @@ def draw():
         for net in ("vref", "sample", "vs")[:3 if index < 2 else 2]:
             core.hline("metal3", -JOINED[net] - 0.5, start + 0.5, y + track_y(net))
             core.via("metal3", -JOINED[net], y + track_y(net))
+        if index == 0:
+            for track in SHIELDS:
+                core.hline("metal3", -JOINED["vss"] - 0.2, 0.2, track_y(track))
+                core.via("metal2", -JOINED["vss"], track_y(track))
         for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
             core.box("metal1", -5.5, y + rail[0], first, y + rail[1])
             core.via("metal1", -JOINED[net], y + sum(rail) / 2)
@@ -437,8 +500,7 @@ def draw():
     # ARRAY
     bus_y = {net: ROW_HEIGHT + 2.0 + (len(BUSES) - 1 - k) * TRACK for k, net in enumerate(BUSES)}
     y0 = ROW_HEIGHT + 2.0 + len(BUSES) * TRACK + 2.5
-    descent_x = [27.0 - 12.0 * k for k in range(3)]
-    x0 = descent_x[0] + 2.5
+    x0 = descents["top_lsb"] + 2.5
     while not all(6.8 <= (pin - x0) % PITCH <= 7.2 for _, pin, _, row in links if not row and pin > x0):
         x0 += 0.1
     tracks, straps = capacitor_array(core, x0, y0)
@@ -471,7 +533,8 @@ def draw():
     reach = {}
     for index, (net, centres) in sorted(straps.items()):
         x = centres[0][0]
-        low = min(y for _, y in centres)
+        # Every strap starts at the dummy row below the array, so that each unit has the strap across both its edges
+        low = y0 + UNIT / 2
         reach[net] = max(reach.get(net, x), x)
         if net == "ref":
             # under the top bar on topmetal1
@@ -483,8 +546,7 @@ def draw():
             core.vline("topmetal2", x, above, bar_y[net] + 1.5, STRAP)
         else:
             core.vline("topmetal2", x, low, bar_y[net] + 1.5, STRAP)
-    for net, k in DESCENTS.items():
-        x = descent_x[k]
+    for net, x in descents.items():
         core.hline("topmetal2", x - 1.5, reach[net] + 1.5, bar_y[net], STRAP)
         core.vline("topmetal2", x, track_y(net) - 1.0, bar_y[net] + 1.5, STRAP)
         core.stack("metal3", "topmetal2", x, track_y(net))
