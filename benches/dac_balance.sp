@@ -41,7 +41,10 @@ xvcm vref vcm vcm_en vcm_fast vdd 0 vcm_gen
 xcmp top ref clk_cmp cmp_en cmp vdd 0 comparator
 ccmp cmp 0 5f
 
-.options trtol=1
+* The figures are tens of microvolts on nodes near 0.5 V, under the 50 uV that reltol=1e-4 allows,
+* so the tolerances are tightened. The schematic core read +0.035 and +0.018 mV at slow_cold under
+* reltol=1e-4 and -0.037 and -0.057 mV under these.
+.options trtol=1 reltol=1e-6 vntol=1e-9
 .tran 1n 3u
 .control
 save v(top) v(ref)

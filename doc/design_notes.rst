@@ -293,3 +293,92 @@ Operating point of the converter decks at slow_cold
 ---------------------------------------------------
 
 The first CI run with the resized comparator gave no figure for adc_dc, adc_wake and model_agree at slow_cold. In all three the operating point failed under dynamic gmin stepping, true gmin stepping and source stepping, and the transient start-up that follows stopped with a time step too small, while typical and fast_hot converged as before. At that point the logic's outputs are still undefined, so its bridges drive every control line to vdd/2, and at -40 C the nodes between off devices are held by almost nothing. The same deck, cut to 3 us and run with ngspice alone, failed in the same way, and with `.options rshunt=1e12` it converged in dynamic gmin stepping. The decks written by scripts/write_adc_decks.py, which model_agree uses as well, now carry that option. 1 TOhm leaks under 2 pA from a node at 1.32 V.
+
+Couplings of the drawn core to top and ref
+------------------------------------------
+
+The first drawn core put an offset between top and ref that the schematic does not have. With the comparator's clock held low and an input of exactly 128 LSB, so that the residue at trial 128 is zero, dac_balance read top minus ref 0.38 mV 0.4 us after rst falls and 0.49 mV just before the trial at typical on the extracted core, against 0.003 and -0.024 mV on the schematic core. That offset used most of the quarter-LSB margin of dac_kick at fast_hot.
+
+The extraction showed the causes. Summed Cw wiring from each net to top, ref and top_lsb, in fF (scripts/coupling_table.py on `signoff extract signoff/dac.toml dac`, commit 4215e1c):
+
+==================  =====  =====  =======  =======
+Net                 top    ref    top_lsb  top-ref
+==================  =====  =====  =======  =======
+rst                 0.187  0.433  0.427    -0.246
+rst_b               0.427  0.360  0.022    +0.067
+sample              0.049  0.181  0.023    -0.131
+vs                  0.106  0.060  3.513    +0.046
+vcm                 1.287  0.323  0.003    +0.964
+vdd                 0.337  0.305  0.250    +0.032
+vref                0.069  0.094  0.033    -0.025
+xsw7_sample_b       0.000  0.017  0.000    -0.017
+top_stack           0.142  0.001  0.000    +0.140
+ref_stack           0.000  0.143  0.000    -0.143
+bl0                 0.000  0.000  0.526
+bl1                 0.000  0.000  0.958
+bl2                 0.107  0.000  1.995
+bl3                 0.000  0.000  3.933
+bm0                 0.487  0.058  0.000
+bm1                 0.907  0.043  0.000
+bm2                 1.932  0.110  0.012
+bm3                 3.889  0.204  0.026
+bs                  0.476  0.036  0.000
+ref_plate           0.435  7.714  0.000
+top_lsb             2.109  0.067
+==================  =====  =====  =======  =======
+
+- In top_switch the top and ref lines sat on different tracks at different distances from rst, rst_b, vcm and the sample and vs lines, and the reset devices of top and of ref were not mirror images. top_lsb ran 30 um beside vs.
+- The straps of the array were cut at the lowest unit, so a unit in the lowest row had the strap across one of its edges only. The bridge's bottom plate (top) faced a bl2 unit on one side and a bm3 unit on the other, 0.107 fF from bl2 straight onto top, which counts sixteen times.
+- The bottom-plate tracks ran bare under the straps between the rows.
+
+We redrew the core:
+
+- top_switch is now two mirror halves about the inverter for rst_b, ref's devices on the left and top's on the right, with the lsb reset device beside the inverter. top and ref share one track and land their descents at mirror points. The channel holds, from the PMOS side, vref, sample, vs, vss, top_lsb, vss, vcm, vss, top and ref, vss, rst_b, rst and vss, so rst and rst_b are an adjacent pair behind a vss track and every line beside top, ref or top_lsb is vss.
+- Every strap starts at the dummy row below the array. Between two rows a metal4 sheet on vss lies between the tracks and the strap.
+- The bridge has a metal5 line on vss on each side.
+
+The coupling of every switching net to top and to ref is now equal within 0.017 fF. The stack nodes are a mirror pair whose sum is 0.000 fF. The plate lines d7 to d0 and the switches' inner nets couple under 0.01 fF to any of the three. Final drawing, same script:
+
+==================  =====  =====  =======  =======
+Net                 top    ref    top_lsb  top-ref
+==================  =====  =====  =======  =======
+rst                 0.255  0.258  0.259    -0.003
+rst_b               0.483  0.485  0.161    -0.003
+sample              0.048  0.048  0.031    +0.000
+vs                  0.049  0.049  0.023    +0.000
+vcm                 0.130  0.130  1.067    -0.000
+vdd                 0.350  0.333  0.242    +0.017
+vref                0.068  0.074  0.030    -0.005
+xsw7_sample_b       0.000  0.000  0.009    +0.000
+top_stack           0.141  0.000  0.000    +0.141
+ref_stack           0.000  0.141  0.000    -0.141
+bl0                 0.000  0.000  0.485
+bl1                 0.000  0.000  0.931
+bl2                 0.000  0.000  1.915
+bl3                 0.000  0.000  3.813
+bm0                 0.450  0.038  0.002
+bm1                 0.890  0.043  0.011
+bm2                 1.844  0.116  0.011
+bm3                 3.596  0.224  0.031
+bs                  0.451  0.036  0.000
+ref_plate           0.433  7.705  0.000
+top_lsb             2.296  0.000
+==================  =====  =====  =======  =======
+
+About 0.45 fF a unit from each bottom plate to its own top plate remains in the wiring after the shields, the same on every unit within 0.02 fF and on the LSB side as well. It comes from the unit and its strap rather than from the tracks, which gave only about 0.04 fF of it. bm3's eight units now carry 0.036 fF less of it than the other eight units of the MSB side, against 0.25 fF more before the bridge's shield. The vcm line beside the lsb reset device adds 1.07 fF to top_lsb, which the bridge size counts. rst and rst_b reach top_lsb with 0.259 and 0.161 fF, and their opposite edges mostly cancel.
+
+The bridge is now the size that scripts/bridge_size.py gives, with no trim by hand. The script solves top and top_lsb as two nodes and counts, for every bottom plate, its units and wiring to top, to ref and to top_lsb, so bl-to-top, bm-to-ref and the wiring between top_lsb and top all enter. On the old extraction it gives 49.60 fF against the 49.65 fF that had been trimmed by hand. On the new one it gives 784.8 fF on top_lsb, 2.3 fF of wiring to top and a drawn bridge of 49.95 fF (5.72 by 5.715 um). dac_bridge on the extracted core then reads -0.004, +0.012 and -0.023 LSB at typical, slow_cold and fast_hot (`signoff run signoff/dac.toml`).
+
+dac_balance, top minus ref in mV 0.4 us after rst falls and 1 ns before the trial, each corner run with `signoff sim signoff/kolsar.toml dac_balance` (build/runs/balance_*):
+
+===========  ===============  ===============  ===============  ==============
+Corner       Schematic core   Extracted, old   Extracted, new   New less sch.
+===========  ===============  ===============  ===============  ==============
+typical      +0.003 / -0.024  +0.383 / +0.494  -0.015 / -0.059  -0.019 / -0.035
+slow_cold    -0.037 / -0.057  +0.293 / +0.412  -0.039 / -0.074  -0.002 / -0.017
+fast_hot     +0.081 / +0.054  +0.493 / +0.589  +0.018 / -0.028  -0.063 / -0.082
+===========  ===============  ===============  ===============  ==============
+
+These figures are tens of microvolts on nodes near 0.5 V, and reltol=1e-4 allows 50 uV. Under it the schematic core read +0.035 and +0.018 mV at slow_cold, and -0.037 and -0.057 mV under reltol=1e-6 and vntol=1e-9, which the deck now sets. The extracted core moved by under 1 uV between the two.
+
+The new core is within 0.05 mV of the schematic at typical and slow_cold, but not at fast_hot, although its own offset there is the smaller of the two. The difference at fast_hot arises when rst falls, and it is not a coupling. In scratch runs of the same decks the reset switches moved top by -0.31 mV and ref by -0.33 mV on the extracted core, against -0.99 and -1.07 mV on the schematic, so the schematic's own 8% difference between top's and ref's injection is what the extraction does not repeat. Taking the 14 Cw elements of rst_b out of the extraction brought the injection back to -1.17 and -1.18 mV, so the slower rst_b edge of the drawn core sets its size. The remaining -0.017 mV at the trial, at every corner, is bm3's 0.036 fF less wiring to top against the other MSB units.

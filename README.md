@@ -29,17 +29,20 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 
 ## Layout
 
-The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`.
+The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`. The core measures 204.5 um by 169.2 um (34,590 um2).
 
 ![DAC core](doc/dac_layout.png)
 
 - The array holds 50 units of 5.5 um on a 10 um pitch, inside a ring of 46 dummy units whose plates are tied to vss. The LSB side (four columns) sits left of the bridge column, and the MSB side (nine columns) right of it. The MSB units and Cr's 17 units share the MSB side in interleaved columns, with the MSB bits in a common-centroid pattern.
-- Each column's top plates are joined by a topmetal2 strap. The straps of top_lsb, top and ref end on three bars above the array (top_lsb 15 um below top, ref 9 um above it) and drop to top_switch on topmetal2 lines 12 um apart in the order top_lsb, top, ref. Coupling from top_lsb to ref moves ref with the LSB code, and coupling from top_lsb to top adds to the bridge, so both are kept small (0.07 fF and 2.1 fF in the extraction).
-- Every bottom plate drops through a via stack to a metal3 track under its own column. The tracks end on metal4 buses below the array, so no bottom-plate line runs under a top-plate strap.
+- Each column's top plates are joined by a topmetal2 strap that starts at the dummy row below the array, so every unit has the strap across both of its edges. The straps of top_lsb, top and ref end on three bars above the array and drop to top_switch on topmetal2 lines in the order ref, top, top_lsb.
+- Every bottom plate drops through a via stack to a metal3 track under its own column, and the tracks end on metal4 buses below the array. The tracks do run under the straps. Between two rows, where no unit's bottom plate covers them, a metal4 sheet on vss lies between the tracks and the strap.
+- The bridge has a vss line on metal5 on each side, one towards the LSB units and one between its landing on top and the MSB units.
+- top_switch is drawn as two mirror halves about the inverter that makes rst_b, with ref's devices on the left and top's on the right. The top and ref lines share one channel track, and each descent lands at the mirror point of the other. The lsb reset device sits beside the inverter, and top_lsb's line runs from it to its own descent 12 um right of top's.
+- The channel of top_switch holds, from the PMOS side: vref, sample, vs, vss, top_lsb, vss, vcm, vss, top and ref, vss, rst_b, rst, vss. rst and rst_b are therefore an adjacent pair with vss between them and top or ref, every line that top and ref share a cell with has vss on each side, and sample and vs cross both halves alike.
 - The switches sit in three rows below the buses: top_switch with d7 to d5, d4 with the sample unit's switch and d3, and d2 to d0 with the reference-plate drivers. The rows are joined at their left ends, and the plate lines of the two lower rows rise to the buses on metal5.
-- The bridge is sized from the extraction by scripts/bridge_size.py, as Cb = (16 Cu + Cp)/15 less the wiring from top_lsb to top.
+- The bridge is 5.72 um by 5.715 um, the size that scripts/bridge_size.py gives on the extraction, with no trim by hand. The script counts every capacitance from a bottom plate to top, ref and top_lsb, units and wiring alike, and the wiring between top_lsb and top.
 
-signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
+scripts/coupling_table.py sums the extraction's wiring from every net to top, ref and top_lsb; its table for this drawing is in doc/design_notes.rst. signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
 
 ## Model
 
