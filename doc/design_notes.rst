@@ -365,7 +365,7 @@ ref_plate           0.433  7.705  0.000
 top_lsb             2.296  0.000
 ==================  =====  =====  =======  =======
 
-About 0.45 fF a unit from each bottom plate to its own top plate remains in the wiring after the shields, the same on every unit within 0.02 fF and on the LSB side as well. It comes from the unit and its strap rather than from the tracks, which gave only about 0.04 fF of it. bm3's eight units now carry 0.036 fF less of it than the other eight units of the MSB side, against 0.25 fF more before the bridge's shield. The vcm line beside the lsb reset device adds 1.07 fF to top_lsb, which the bridge size counts. rst and rst_b reach top_lsb with 0.259 and 0.161 fF, and their opposite edges mostly cancel.
+About 0.45 fF a unit from each bottom plate to its own top plate remains in the wiring after the shields, 0.445 to 0.461 fF on the MSB units and 0.466 to 0.485 fF on the LSB units. Most of it stays with the unit whatever covers the tracks, since the metal4 sheets took only about 0.04 fF a unit off it. bm3's eight units now carry 0.036 fF less of it than the other eight units of the MSB side, against 0.087 fF more in the first drawing. The vcm line beside the lsb reset device adds 1.07 fF to top_lsb, which the bridge size counts. rst and rst_b reach top_lsb with 0.259 and 0.161 fF, and their opposite edges mostly cancel.
 
 The bridge is now the size that scripts/bridge_size.py gives, with no trim by hand. The script solves top and top_lsb as two nodes and counts, for every bottom plate, its units and wiring to top, to ref and to top_lsb, so bl-to-top, bm-to-ref and the wiring between top_lsb and top all enter. On the old extraction it gives 49.60 fF against the 49.65 fF that had been trimmed by hand. On the new one it gives 784.8 fF on top_lsb, 2.3 fF of wiring to top and a drawn bridge of 49.95 fF (5.72 by 5.715 um). dac_bridge on the extracted core then reads -0.004, +0.012 and -0.023 LSB at typical, slow_cold and fast_hot (`signoff run signoff/dac.toml`).
 
@@ -381,4 +381,4 @@ fast_hot     +0.081 / +0.054  +0.493 / +0.589  +0.018 / -0.028  -0.063 / -0.082
 
 These figures are tens of microvolts on nodes near 0.5 V, and reltol=1e-4 allows 50 uV. Under it the schematic core read +0.035 and +0.018 mV at slow_cold, and -0.037 and -0.057 mV under reltol=1e-6 and vntol=1e-9, which the deck now sets. The extracted core moved by under 1 uV between the two.
 
-The new core is within 0.05 mV of the schematic at typical and slow_cold, but not at fast_hot, although its own offset there is the smaller of the two. The difference at fast_hot arises when rst falls, and it is not a coupling. In scratch runs of the same decks the reset switches moved top by -0.31 mV and ref by -0.33 mV on the extracted core, against -0.99 and -1.07 mV on the schematic, so the schematic's own 8% difference between top's and ref's injection is what the extraction does not repeat. Taking the 14 Cw elements of rst_b out of the extraction brought the injection back to -1.17 and -1.18 mV, so the slower rst_b edge of the drawn core sets its size. The remaining -0.017 mV at the trial, at every corner, is bm3's 0.036 fF less wiring to top against the other MSB units.
+The new core is within 0.05 mV of the schematic at typical and slow_cold, but not at fast_hot, although its own offset there is the smaller of the two. The difference at fast_hot arises when rst falls. In scratch runs of the same decks the reset switches moved top by -0.31 mV and ref by -0.33 mV on the extracted core, against -0.99 and -1.07 mV on the schematic. The drawn rst and rst_b lines reach top and ref with 0.26 and 0.48 fF each, and their opposite edges take part of the injection back. Taking the 14 Cw elements of rst_b out of the extraction gave -1.17 and -1.18 mV (+0.011 mV apart), and a drawing with the rst pair above top and ref (rst 0.61 fF, rst_b 0.38 fF to each) read -0.002 and -0.047 mV in dac_balance. The extracted core therefore stays within about 0.02 mV of zero after rst falls whatever the load on rst and rst_b, while the schematic sits at +0.081 mV. Why the schematic's injection differs by 8% between top and ref at fast_hot was not found. The trial adds a further -0.015 to -0.019 mV against the schematic at every corner, which is about what bm3's 0.036 fF less wiring to top gives when bm3 steps up by half of vref and the other MSB plates step down by as much (0.036 fF times 0.5 V over 857 fF, 0.021 mV).
