@@ -105,6 +105,10 @@ ALIASES = {"top_lsb": "up_b", "vcm": "sample_b", "top": "hold", "ref": "hold", "
 SHIELDS = ["bit", "pass_p", "track", "hold_b", "down"]
 RAILS = {"p": "vdd", "n": "vss"}
 
+# ref's descent lands near the left end of top_switch and top's at the mirror point beyond the devices
+DESCENT_MARGIN = 6.0
+LSB_DESCENT_STEP = 12.0
+
 VSS_RAIL = (0.35, 1.25)
 N_TOP = 4.0
 CHANNEL = N_TOP + 1.4
@@ -328,6 +332,8 @@ def reset_switch():
     for track in SHIELDS:
         sheet.hline("metal3", 0.0, width, track_y(track))
     return sheet, width, extents, pins, descents
+
+
 def reference_plate():
     columns = [(None, nmos("vss", "vdd", "ref_plate", w=2)) for _ in range(3)]
     return switch_cell("ref_plate", columns, pins=["ref_plate"], width=PITCH)
@@ -423,18 +429,12 @@ def capacitor_array(sheet, x0, y0):
             sheet.via("metal4", strip, link)
             sheet.hline("metal4", strip - 0.3, x + 1.0, link, 0.6)
 
-            # and another between the bridge's landing on top and the MSB units beside it
+            # Another stands between the bridge's landing on top and the MSB units beside it.
             strip, link = x + 8.8, link - PITCH
             sheet.vline("metal5", strip, low, high, 0.4)
             sheet.via("metal4", strip, link)
             sheet.hline("metal4", x + 4.0, strip + 0.2, link, 0.6)
     return tracks, straps
-
-
-# TOP PLATE DESCENTS
-# ref lands at the left end of top_switch and top at the mirror point beyond the devices.
-DESCENT_MARGIN = 6.0
-LSB_DESCENT_STEP = 12.0
 
 
 # CORE
@@ -533,7 +533,7 @@ def draw():
     reach = {}
     for index, (net, centres) in sorted(straps.items()):
         x = centres[0][0]
-        # Every strap starts at the dummy row below the array, so that each unit has the strap across both its edges
+        # from the dummy row below, so that every unit has the strap across both of its edges
         low = y0 + UNIT / 2
         reach[net] = max(reach.get(net, x), x)
         if net == "ref":
