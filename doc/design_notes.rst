@@ -382,3 +382,15 @@ fast_hot     +0.081 / +0.054  +0.493 / +0.589  +0.018 / -0.028  -0.063 / -0.082
 These figures are tens of microvolts on nodes near 0.5 V, and reltol=1e-4 allows 50 uV. Under it the schematic core read +0.035 and +0.018 mV at slow_cold, and -0.037 and -0.057 mV under reltol=1e-6 and vntol=1e-9, which the deck now sets. The extracted core moved by under 1 uV between the two.
 
 The new core is within 0.05 mV of the schematic at typical and slow_cold, but not at fast_hot, although its own offset there is the smaller of the two. The difference at fast_hot arises when rst falls. In scratch runs of the same decks the reset switches moved top by -0.31 mV and ref by -0.33 mV on the extracted core, against -0.99 and -1.07 mV on the schematic. The drawn rst and rst_b lines reach top and ref with 0.26 and 0.48 fF each, and their opposite edges take part of the injection back. Taking the 14 Cw elements of rst_b out of the extraction gave -1.17 and -1.18 mV (+0.011 mV apart), and a drawing with the rst pair above top and ref (rst 0.61 fF, rst_b 0.38 fF to each) read -0.002 and -0.047 mV in dac_balance. The extracted core therefore stays within about 0.02 mV of zero after rst falls whatever the load on rst and rst_b, while the schematic sits at +0.081 mV. Why the schematic's injection differs by 8% between top and ref at fast_hot was not found. The trial adds a further -0.015 to -0.019 mV against the schematic at every corner, which is about what bm3's 0.036 fF less wiring to top gives when bm3 steps up by half of vref and the other MSB plates step down by as much (0.036 fF times 0.5 V over 857 fF, 0.021 mV).
+
+dac_kick was run on the redrawn core with its deck as it stands (trtol=1), extracted DAC core and schematic comparator, one corner each with `signoff sim signoff/kolsar.toml dac_kick` (build/runs/kick_after_*). It made no wrong decision at fast_hot, typical or slow_cold (kick_lsb 0.043, 0.050 and 0.024). The residues before the four quarter-LSB edges, in mV:
+
+===========  ==========  ==========  ==========  ==========
+Corner       127.75      128.25      253.75      254.25
+===========  ==========  ==========  ==========  ==========
+typical      +0.776      -0.857      +0.772      -0.866
+slow_cold    +0.829      -0.859      +0.840      -0.823
+fast_hot     +0.788      -0.827      +0.800      -0.785
+===========  ==========  ==========  ==========  ==========
+
+At fast_hot the pair at trial 128 is now centred at -0.020 mV, where the first drawing had it at +0.58 mV (+1.391 and -0.229 mV).
