@@ -45,6 +45,8 @@ Gate-level power run stops at a clock edge
 
 adc_power runs the core with the logic as the kit's standard cells from the synthesised netlist. Every run so far stopped with a time step too small, always within a nanosecond of a clock edge, between 4.5 us and 28.5 us, naming the node clk or vref. These were tried at typical, each in one run: the configured gear method with reltol=1e-4, trap, maxord=1, rshunt=1e12, rshunt=1e9 with gmin=1e-10, reltol=1e-3, a 1 ns and a 10 ns maximum step, tighter abstol and chgtol, trtol of 20 and of 1, KLU, uic, 1 pF on the clk and vref pins, a 20 fF wire on clk with and without a clock buffer cell, and the kit's buffers on every logic output. trtol=1, which ngspice sets by itself when XSPICE devices are present, got furthest. The same core with the co-simulated logic runs to the end at every corner, and the gate-level logic alone ran once with a stand-in comparator. The cause is not found, so power_typical is open.
 
+Superseded: power_typical is now measured as the sum of two transistor runs at typical, the converter with co-simulated logic and the gate-level logic alone, and is met (see the README's power section).
+
 High inputs one code low at fast_hot
 ------------------------------------
 
@@ -54,6 +56,8 @@ Bridge weight on the first extraction
 -------------------------------------
 
 The first drawing of the core brought the three top-plate nets down to top_switch on neighbouring topmetal2 lines 5 um apart, with top between top_lsb and ref. dac_bridge on its extraction read the LSB array 2.1 LSB heavy at typical. The extraction held 9.7 fF from top_lsb to top, most of it along those lines, and that wiring sits in parallel with the bridge, 20% of it. Putting ref between them moved the error to -2.6 LSB, because 8.7 fF from top_lsb to ref then moved ref with the LSB code. The lines are now 12 um apart in the order top_lsb, top, ref, and top_lsb's track in top_switch sits five tracks from ref's. The extraction then holds 3.5 fF to top, 0.08 fF to ref and 37.2 fF of other wiring on top_lsb (Cp). scripts/bridge_size.py takes these from the extracted netlist and gives a bridge of 48.3 fF. Since Cp does not follow the MIM corners, the error moves by 0.06 LSB between the wcs and bcs caps, and one side of the bridge is 10 nm short of the square to centre it.
+
+Superseded: the figures above are those of the first extraction. The bridge is now the size that scripts/bridge_size.py gives, with no hand trim, on the balanced drawing (see Couplings of the drawn core to top and ref).
 
 The first dac_bridge deck also misled twice. It reset the array with LSB plates high, so top_lsb fell below vss and its reset NMOS conducted, and it scaled the LSB from a large code, where the comparator's input capacitance differs. It now resets at code 16 with the LSB plates low and compares codes 0, 15 and 16 within 16 LSB of vcm. The schematic then reads the bridge error that the capacitor values predict (-0.31 LSB for a bridge sized for 37 fF of Cp on a schematic that has none).
 
@@ -272,7 +276,7 @@ Two changes were tried in the comparator, each with `signoff sim` under the conf
 
 The kick_decisions row stays open. Under the configured options its result at slow_cold and fast_hot depends on the time step, so dac_kick and dac_decide need trtol=1 (or a finer maximum step) before any change can be judged. Once the decisions are resolved, the open fault is at fast_hot, where the residue pair is centred at +0.58 mV and the turn-on kick reaches top and ref through unequal impedances. The kick cancellation above is the change to judge again then.
 
-dac_kick and dac_decide now set trtol=1 in their decks. Each was then run once with `signoff sim` on the comparator resized for its offset (see Comparator offset and device area), extracted DAC core and schematic comparator. dac_kick made no wrong decision at typical and slow_cold (kick_lsb 0.030 at slow_cold) and one at fast_hot, the residue of -0.37 mV at trial 128 (6 us) decided as a 1 (kick_lsb 0.048). dac_decide at slow_cold decided both inputs, +1.27 and -0.39 mV, in 2.23 ns. The passes of the resized comparator at slow_cold and fast_hot in that note were made under the default trtol and do not bear on the fault. The kick_decisions row stays open at fast_hot, and the kick cancellation above is the change to judge next.
+dac_kick and dac_decide now set trtol=1 in their decks. Each was then run once with `signoff sim` on the comparator resized for its offset (see Comparator offset and device area), extracted DAC core and schematic comparator. dac_kick made no wrong decision at typical and slow_cold (kick_lsb 0.030 at slow_cold) and one at fast_hot, the residue of -0.37 mV at trial 128 (6 us) decided as a 1 (kick_lsb 0.048). Correction: the wrong decision at 6 us was the residue of -0.229 mV (the pair at trial 128 read +1.391 and -0.229 mV, centred at +0.58 mV). -0.37 mV was the residue at trial 254, which was decided right. dac_decide at slow_cold decided both inputs, +1.27 and -0.39 mV, in 2.23 ns. The passes of the resized comparator at slow_cold and fast_hot in that note were made under the default trtol and do not bear on the fault. The kick_decisions row stays open at fast_hot, and the kick cancellation above is the change to judge next.
 
 The kick-cancelling PMOS was then tried on the resized comparator, with its source and drain on clk_bar and its gate on each input, each size run with `signoff sim` of dac_kick (trtol=1, extracted DAC core):
 
@@ -287,7 +291,7 @@ none                    fast_hot     -0.19 to -0.04             1
 2 um by 0.3 um          fast_hot     -0.74 to -0.32             0
 ======================  ===========  =========================  ========
 
-Every size drives top further below ref in the first nanosecond than the comparator without it, and the 1 um and 2 um sizes exceed the plan's 0.1 LSB of kick (0.110 and 0.189 LSB at fast_hot). The resized comparator's larger NMOS pair already pulls both inputs down as the first stage turns on, so this device moves the decision threshold towards the one residue rather than cancel a kick, and none was taken. What is left at fast_hot is the residue pair at trial 128, centred about +0.5 mV off zero (-0.37 and +1.39 mV), together with the comparator's threshold in the core.
+Every size drives top further below ref in the first nanosecond than the comparator without it, and the 1 um and 2 um sizes exceed the plan's 0.1 LSB of kick (0.110 and 0.189 LSB at fast_hot). The resized comparator's larger NMOS pair already pulls both inputs down as the first stage turns on, so this device moves the decision threshold towards the one residue rather than cancel a kick, and none was taken. What is left at fast_hot is the residue pair at trial 128, centred about +0.58 mV off zero (+1.391 and -0.229 mV), together with the comparator's threshold in the core.
 
 Operating point of the converter decks at slow_cold
 ---------------------------------------------------

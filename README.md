@@ -112,7 +112,7 @@ flow/run.py runs the stock OpenROAD flow of the PDK's platform on sar_logic with
 
 | Fault | Kind | Patch | Caught by |
 |---|---|---|---|
-| top_lsb_beside_ref | layout | top_lsb's track drawn beside ref | bridge_error (signoff/dac.toml) |
+| top_lsb_beside_ref | layout | a top_lsb line drawn beside ref's descent | bridge_error (signoff/dac.toml) |
 | fast_leg_wrong_phase | circuit | vcm_gen's fast leg switched by the wrong phase | vcm_at_wake |
 | bridge_one_unit | circuit, moves the model | the bridge drawn as one unit | dnl |
 | done_after_wake | logic | result_valid left out of the clear | logic_failures |
