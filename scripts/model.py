@@ -293,10 +293,10 @@ def device_capacitance(folder, header, netlist):
 # One deck for the three figures, so that they come from one mismatch draw. The inputs load
 # the comparator as top and ref do. They are set through a switch that opens before the clock
 # edge, so they float through the decision as in the converter. The switch is a bench part.
-COMPARATOR_DECK = """KOLSAR model: comparator offset, decision time and noise estimate
-.include "{header}"
-.include "{netlist}"
-.param vcmin={vcm:.6g}
+# benches/cmp_noise.sp is this deck with nominal devices, written by scripts/write_cmp_noise.py,
+# so that the model and the comparator's noise row share one estimate.
+COMPARATOR_DECK = """KOLSAR comparator: offset, decision time and noise estimate
+{includes}.param vcmin={vcm}
 .param vfirst=0
 .param vsecond=0
 .param hold_start=1
@@ -304,6 +304,9 @@ COMPARATOR_DECK = """KOLSAR model: comparator offset, decision time and noise es
 .param en_start=0
 .param rbias=1e12
 .param rhold=1e12
+.param rlatch=1e12
+.param fn_level={{0.75*vdd}}
+.param latch_level=0
 .csparam supply={{vdd}}
 
 * SUPPLY
@@ -319,8 +322,8 @@ sinn src_n inn hold 0 release
 .model release sw vt=0.5 vh=0 ron=1k roff=1e15
 rbias_p src_p pin_p {{rbias}} noisy=0
 rbias_n src_n inn {{rbias}} noisy=0
-cinp pin_p 0 {pin_p:.6g}
-cinn inn 0 {pin_n:.6g}
+cinp pin_p 0 {pin_p}
+cinn inn 0 {pin_n}
 vnoise inp pin_p dc 0 ac 1
 
 * CLOCK AND ENABLE
@@ -333,24 +336,30 @@ ren en_src en 100
 xdut inp inn clk en out vdd 0 comparator
 cload out 0 10f
 
-* INTEGRATION POINT HOLD
+* OPERATING POINT HOLD
 * Open during the transients. For .noise, noiseless resistors hold the intermediate nodes
-* halfway through their swing with clk high, and done_b high, as in the comparator's noise bench.
-vhold_f hold_f 0 {{0.75*vdd}}
+* with clk high and done_b high, so that both stages stay in their integration phase. vhold_fp
+* also drives fn_p when the second stage's noise is referred to the gate of xrel_p.
+vhold_fp hold_fp 0 {{fn_level}} ac 0
+vhold_fn hold_fn 0 {{fn_level}}
 vhold_g hold_g 0 {{0.25*vdd}}
-rhold_fp hold_f xdut.fn_p {{rhold}} noisy=0
-rhold_fn hold_f xdut.fn_n {{rhold}} noisy=0
+vhold_l hold_l 0 {{latch_level}}
+rhold_fp hold_fp xdut.fn_p {{rhold}} noisy=0
+rhold_fn hold_fn xdut.fn_n {{rhold}} noisy=0
 rhold_gp hold_g xdut.gp_p {{rhold}} noisy=0
 rhold_gn hold_g xdut.gp_n {{rhold}} noisy=0
+rhold_lp hold_l xdut.latch_p {{rlatch}} noisy=0
+rhold_ln hold_l xdut.latch_n {{rlatch}} noisy=0
 vhold_done hold_done 0 {{vdd}}
 rhold_done hold_done xdut.done_b {{rhold}} noisy=0
 
-* The step is held to 50 ps. At 200 ps the time-step error alone moved the threshold of the
-* nominal comparator by 0.9 mV either way.
-.tran 0.05n 8n
+* The inner nodes hold under 1 fC, below the default chgtol, so truncation control hardly
+* watches them and the step is capped instead. The decks run 8 and 21 ns, so the cap holds
+* through every decision.
+.tran {step} 8n
 
 .control
-save v(out) v(clk) v(xdut.fn_p) v(xdut.fn_n) v(xdut.gp_p) v(xdut.gp_n)
+save v(out) v(clk) v(xdut.fn_p) v(xdut.fn_n) v(xdut.gp_p) v(xdut.gp_n) v(xdut.latch_p) v(xdut.latch_n)
 let trip = supply/2
 set trip = $&trip
 
@@ -379,14 +388,14 @@ set threshold = $&threshold
 
 * DECISION TIME
 * A quarter LSB above the threshold, then a quarter LSB below it
-let first = $threshold + {quarter:.6g}
-let second = $threshold - {quarter:.6g}
+let first = $threshold + {quarter}
+let second = $threshold - {quarter}
 set first = $&first
 set second = $&second
 alterparam vfirst = $first
 alterparam vsecond = $second
 reset
-tran 0.05n 21n
+tran {step} 21n
 meas tran t_rise trig v(clk) val=$trip rise=1 targ v(out) val=$trip rise=1 > /dev/null
 meas tran t_fall trig v(clk) val=$trip rise=2 targ v(out) val=$trip fall=1 > /dev/null
 let decide_rise_ns = t_rise*1e9
@@ -423,10 +432,43 @@ set f_nmos = $&f_nmos
 set f_pmos = $&f_pmos
 print f_nmos f_pmos
 
+* RELEASE POINT
+* The first stage hands over to the second where the mean of fn_p and fn_n passes mid-supply.
+* The split of fn there, over the two decisions, is the first stage's gain to the release
+* devices, and its inverse weighs the second stage at the input (a 10 mV source in series with
+* the gate of xrel_p moved the nominal threshold by 0.171 of it at typical, and this gain gave
+* 0.196). The second stage integrates from there until the mean of latch_p and latch_n passes
+* mid-supply.
+let fn_mean = (v(xdut.fn_p) + v(xdut.fn_n))/2
+let fn_split = v(xdut.fn_n) - v(xdut.fn_p)
+let latch_mean = (v(xdut.latch_p) + v(xdut.latch_n))/2
+meas tran t_release_first when fn_mean=$trip fall=1 > /dev/null
+meas tran t_release_second when fn_mean=$trip fall=1 td=10n > /dev/null
+meas tran t_latch_first when latch_mean=$trip rise=1 > /dev/null
+meas tran t_latch_second when latch_mean=$trip rise=1 td=10n > /dev/null
+meas tran split_first find fn_split at=$&t_release_first > /dev/null
+meas tran split_second find fn_split at=$&t_release_second > /dev/null
+meas tran latch_first find latch_mean at=$&t_release_first > /dev/null
+meas tran latch_second find latch_mean at=$&t_release_second > /dev/null
+let second_stage_gain = (split_first - split_second)/($first - $second)
+let second_stage_weight = 1/second_stage_gain
+let latch_ns = (t_latch_first - t_release_first + t_latch_second - t_release_second)*0.5e9
+let f_latch = 1/(2*latch_ns*1e-9)
+set f_latch = $&f_latch
+let latch_release = (latch_first + latch_second)/2
+set latch_release = $&latch_release
+set weight = $&second_stage_weight
+print second_stage_weight latch_ns latch_release
+
 * NOISE
-* A boxcar integration over T has a noise bandwidth of 1/(2T). Each pair's density referred
-* to the inp pin is integrated from the conversion rate up to that bandwidth, and the worse
-* pair is taken. The estimate ignores the change of gm during the swing and the latch.
+* ngspice has no periodic noise analysis and its devices are silent in a transient, so this is
+* an estimate from .noise with the stages frozen at chosen points. A boxcar integration over T
+* has a noise bandwidth of 1/(2T). Each input pair's density referred to the inp pin is
+* integrated from the conversion rate up to that bandwidth, and the worse pair is taken. The
+* second stage is frozen at the release point with fn_p and fn_n held at mid-supply and the
+* latch nodes at their level then. Its density referred to the gate of xrel_p is integrated up
+* to the bandwidth of its own integration, and the weight above refers it to the input. The two
+* stages add in power. The estimate ignores the change of gm during each swing.
 alterparam clk_start = $&supply
 alterparam en_start = $&supply
 alterparam hold_start = 0
@@ -434,33 +476,53 @@ alterparam rbias = 1k
 alterparam rhold = 100
 reset
 noise v(xdut.fn_p, xdut.fn_n) vnoise dec 50 100k $f_nmos
-let noise_nmos = inoise_total
-print noise_nmos
+let noise_uv_nmos = inoise_total*1e6
+print noise_uv_nmos
+set nmos = $&noise_uv_nmos
 noise v(xdut.gp_n, xdut.gp_p) vnoise dec 50 100k $f_pmos
-let noise_pmos = inoise_total
-print noise_pmos
+let noise_uv_pmos = inoise_total*1e6
+print noise_uv_pmos
+set pmos = $&noise_uv_pmos
+alterparam fn_level = $trip
+alterparam latch_level = $latch_release
+alterparam rlatch = 100
+reset
+alter vhold_fp acmag = 1
+noise v(xdut.latch_n, xdut.latch_p) vhold_fp dec 50 100k $f_latch
+let noise_uv_gate = inoise_total*1e6
+let noise_uv_second = noise_uv_gate*$weight
+let noise_uv_first = ($nmos gt $pmos) ? $nmos : $pmos
+print noise_uv_gate noise_uv_second noise_uv_first
+if $weight gt 0
+  let noise_uv = sqrt(noise_uv_first^2 + noise_uv_second^2)
+  print noise_uv
+end
 .endc
 .end
 """
 
 OFFSET_RANGE = 0.04     # V either side of zero
-OFFSET_STEPS = 9
+OFFSET_STEPS = 12       # 20 uV
+COMPARATOR_STEP = "0.02n"
 
 
-def comparator_figures(folder, header, netlist, vcm, pin_p, pin_n, quarter):
+def comparator_figures(folder, header, netlist, vcm, pin_p, pin_n, quarter, step=COMPARATOR_STEP):
     """Threshold (V, top against ref), decision time (s) and noise (V rms) of the comparator."""
-    deck = COMPARATOR_DECK.format(header=header, netlist=netlist, vcm=vcm, pin_p=pin_p, pin_n=pin_n,
-                                  quarter=quarter, low=-OFFSET_RANGE, high=OFFSET_RANGE, steps=OFFSET_STEPS)
+    includes = f'.include "{header}"\n.include "{netlist}"\n'
+    deck = COMPARATOR_DECK.format(includes=includes, vcm=f"{vcm:.6g}", pin_p=f"{pin_p:.6g}",
+                                  pin_n=f"{pin_n:.6g}", quarter=f"{quarter:.6g}", low=-OFFSET_RANGE,
+                                  high=OFFSET_RANGE, steps=OFFSET_STEPS, step=step)
     printed = simulate(deck, folder, "comparator")
-    low, high, rise, fall, noise_nmos, noise_pmos = needed(
-        printed, ["threshold_low", "threshold_high", "decide_rise_ns", "decide_fall_ns", "noise_nmos", "noise_pmos"],
-        "comparator")
+    low, high, rise, fall, weight, noise_uv = needed(
+        printed, ["threshold_low", "threshold_high", "decide_rise_ns", "decide_fall_ns", "second_stage_weight",
+                  "noise_uv"], "comparator")
     if low <= -OFFSET_RANGE * (1 - 1e-9) or high >= OFFSET_RANGE * (1 - 1e-9):
         raise MeasurementError(f"the comparator threshold lies beyond {OFFSET_RANGE * 1e3:g} mV")
     if min(rise, fall) <= 0:
         raise MeasurementError(f"decision times {rise:g} and {fall:g} ns are not positive")
-    return {"threshold": (low + high) / 2, "delay": max(rise, fall) * 1e-9,
-            "noise": max(noise_nmos, noise_pmos)}
+    if not 0 < weight < 1 or noise_uv <= 0:
+        raise MeasurementError(f"second stage weight {weight:g} or noise {noise_uv:g} uV out of range")
+    return {"threshold": (low + high) / 2, "delay": max(rise, fall) * 1e-9, "noise": noise_uv * 1e-6}
 
 
 # ARRAY SOLUTION

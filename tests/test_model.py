@@ -185,3 +185,59 @@ def test_model_matches_its_equations(tmp_path):
     expected = [reference_code(values, vin) for vin in inputs]
     assert list(codes) == expected
     assert len(set(expected)) > 50
+
+
+# COMPARATOR FIGURES
+COMPARATOR_PRINTED = {"threshold_low": 1.0e-3, "threshold_high": 1.2e-3, "decide_rise_ns": 1.1, "decide_fall_ns": 1.3,
+                      "second_stage_weight": 0.2, "noise_uv": 425.0}
+
+
+def comparator_run(monkeypatch, tmp_path, **changes):
+    printed = {**COMPARATOR_PRINTED, **changes}
+    printed = {name: value for name, value in printed.items() if value is not None}
+    decks = []
+
+    def fake(deck, folder, name):
+        decks.append(deck)
+        return printed
+
+    monkeypatch.setattr(model, "simulate", fake)
+    figures = model.comparator_figures(tmp_path, "header.spice", "cells.spice", 0.5, 0.8e-12, 0.81e-12, 0.8e-3)
+    return figures, decks[0]
+
+
+def test_comparator_figures_take_the_printed_estimate(monkeypatch, tmp_path):
+    figures, deck = comparator_run(monkeypatch, tmp_path)
+    assert figures["threshold"] == pytest.approx(1.1e-3)
+    assert figures["delay"] == pytest.approx(1.3e-9)
+    assert figures["noise"] == pytest.approx(425e-6)
+    figures, _ = comparator_run(monkeypatch, tmp_path, decide_rise_ns=1.4)
+    assert figures["delay"] == pytest.approx(1.4e-9)
+
+
+def test_comparator_deck_caps_its_step_and_includes_the_netlist(monkeypatch, tmp_path):
+    _, deck = comparator_run(monkeypatch, tmp_path)
+    assert deck.startswith("KOLSAR comparator")
+    assert '.include "header.spice"\n.include "cells.spice"\n' in deck
+    assert ".tran 0.02n 8n" in deck and "tran 0.02n 21n" in deck
+    assert "noise v(xdut.latch_n, xdut.latch_p) vhold_fp" in deck
+    assert "cinn inn 0 8.1e-13" in deck
+
+
+@pytest.mark.parametrize("changes", [{"noise_uv": None}, {"second_stage_weight": None}, {"second_stage_weight": -0.2},
+                                     {"second_stage_weight": 1.5}, {"noise_uv": 0.0}, {"threshold_high": 0.04},
+                                     {"decide_fall_ns": 0.0}, {"noise_uv": float("nan")}])
+def test_comparator_figures_fail_on_bad_output(monkeypatch, tmp_path, changes):
+    with pytest.raises(MeasurementError):
+        comparator_run(monkeypatch, tmp_path, **changes)
+
+
+def test_cmp_noise_is_the_model_deck():
+    import write_cmp_noise
+    text = write_cmp_noise.text()
+    assert (ROOT / "benches" / "cmp_noise.sp").read_text() == text
+    body = text.split("\n", 2)[2]
+    assert ".include" not in body and "{vref/2}" in body and "cinp pin_p 0 0.8p" in body
+    assert body == model.COMPARATOR_DECK.split("\n", 1)[1].format(
+        includes="", vcm="{vref/2}", pin_p="0.8p", pin_n="0.8p", quarter="0.00082", low=-model.OFFSET_RANGE,
+        high=model.OFFSET_RANGE, steps=model.OFFSET_STEPS, step=model.COMPARATOR_STEP)
