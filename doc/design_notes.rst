@@ -293,3 +293,74 @@ Operating point of the converter decks at slow_cold
 ---------------------------------------------------
 
 The first CI run with the resized comparator gave no figure for adc_dc, adc_wake and model_agree at slow_cold. In all three the operating point failed under dynamic gmin stepping, true gmin stepping and source stepping, and the transient start-up that follows stopped with a time step too small, while typical and fast_hot converged as before. At that point the logic's outputs are still undefined, so its bridges drive every control line to vdd/2, and at -40 C the nodes between off devices are held by almost nothing. The same deck, cut to 3 us and run with ngspice alone, failed in the same way, and with `.options rshunt=1e12` it converged in dynamic gmin stepping. The decks written by scripts/write_adc_decks.py, which model_agree uses as well, now carry that option. 1 TOhm leaks under 2 pA from a node at 1.32 V.
+
+Comparator noise of the second stage
+------------------------------------
+
+cmp_noise and the model's comparator deck estimated the noise of the input pairs only. The release devices (xrel_p, xrel_n) and the latch devices reach the input through the first stage's gain to the release point, which is only about five, so their noise was missing from comparator_noise and from every SNDR figure of the model. The two decks also differed: cmp_noise had a 2 ns clk edge and 0.8 pF inputs, the model's deck a 0.1 ns edge and the array's capacitances. Note that at fast_hot the model met the 48 dB stretch row by 0.17 dB, well inside what the missing noise could take.
+
+There is now one deck text, COMPARATOR_DECK in scripts/model.py. benches/cmp_noise.sp is that deck with nominal devices, 0.8 pF on each input and vref/2 common mode, written by scripts/write_cmp_noise.py, and a test fails when the two differ. The estimate is made in four steps:
+
+- Each input pair is held halfway through its integration with clk high and done_b high, and its density referred to inp is integrated from 100 kHz to 1/(2T), where T runs from the clk edge to the pair's intermediate nodes at mid-supply. The worse pair is taken, as before.
+- The release point is where the mean of fn_p and fn_n passes mid-supply. The split of fn_n and fn_p there, in the two quarter-LSB decisions of the decision-time run, gives the first stage's gain to the release devices. Its inverse is the second stage's weight at the input.
+- The second stage is held at the release point (fn_p and fn_n at mid-supply, latch_p and latch_n at their mean level then, through noiseless 100 Ohm), and the density at latch_n against latch_p is referred to a source on fn_p, which acts as a source in series with the gate of xrel_p. It is integrated up to 1/(2 T2), where T2 runs from the release point to the latch nodes' mean at mid-supply. Times the weight, this is the second stage's noise at the input.
+- The two stages add in power.
+
+The weight was checked against the offset method of the note on comparator offset and device area. A 10 mV source in series with the gate of xrel_p moved the nominal comparator's threshold by 1.71 mV at typical (scratch run of the cmp_noise deck with the source added to a copy of the comparator, 14-step bisection, 0.02 ns step), a weight of 0.171. The gain at the release point gave 0.196, so the estimate errs on the high side by about 15%. The frozen second stage depends strongly on where it is frozen. In the same scratch deck, the second stage's noise referred to the gate was 0.78 mV at the release point, 0.64 mV a quarter of the way to the latch's mid-supply, 3.3 mV half way and 88 mV at three quarters, where the release devices are nearly off. A decision is formed in the first part of that interval, so the release point is taken. ngspice has no periodic noise analysis and its devices are silent in a transient, so no run can check the figure directly.
+
+The model's comparator deck had a 0.05 ns maximum step. It now has 0.02 ns over both transients (8 and 21 ns, so the cap holds through every decision), and the offset bisection has 12 steps (20 uV) instead of 9 (160 uV). Runs of the model's parameter step on samples 1 of the model runs below, at 0.02 ns and at 0.01 ns (scratch script calling scripts/model.py with each run's header and netlist, extracted DAC core, schematic comparator):
+
+==========  ======================  ============================  ========================
+Corner      Threshold (mV)          Noise (uV), 0.02 / 0.01 ns    Delay (ns), 0.02 / 0.01
+==========  ======================  ============================  ========================
+typical     -4.44335 at both steps  427.82 / 428.04               1.1802 / 1.1847
+slow_cold   -4.93165 at both steps  300.53 / 300.31               1.7943 / 1.7984
+fast_hot    -4.52149 at both steps  557.94 / 558.07               0.8186 / 0.8234
+==========  ======================  ============================  ========================
+
+Every bisection trial was decided alike at both steps, so the threshold moved by less than the 20 uV resolution, 0.006 LSB at the input, against the 0.1 LSB to which the plan holds transition levels.
+
+Figures of `signoff sim`, one bench at one corner. cmp_noise runs the schematic comparator. The model ran its 30 mismatch samples on the extracted DAC core and the schematic comparator, and its figures are the worst or the range of the 30. "Before" is commit 4215e1c, whose model was run at fast_hot only.
+
+=================================  ============  ============  ============
+Bench and figure                   typical       slow_cold     fast_hot
+=================================  ============  ============  ============
+cmp_noise, noise_uv, before        345.2         238.0         467.5
+cmp_noise, first stage, after      394.5         260.6         521.3
+cmp_noise, second stage, after     157.0         91.8          194.6
+cmp_noise, second stage weight     0.196         0.195         0.208
+cmp_noise, noise_uv, after         424.6         276.3         556.5
+model, cmp_noise_uv, before                                    509 to 527
+model, cmp_noise_uv, after         403 to 431    267 to 318    547 to 568
+model, sndr_db, before                                         48.17
+model, sndr_db, after              48.48         48.90         48.06
+model, dnl_lsb, after              0.27          0.26          0.26
+=================================  ============  ============  ============
+
+The first stage's figure rose by 12 to 14% because cmp_noise now has the model's 0.1 ns clk edge, which shortens the integration, and the second stage adds 5 to 7% in power on top of that. With it, sndr_stretch is met at every corner, by 0.06 dB at fast_hot. Any further noise there, or a larger offset that clips the sine, takes the row below 48 dB.
+
+top_lsb below vss at the start of tracking
+------------------------------------------
+
+adc_dc printed top_lsb_min_v = -0.224 V at typical, below the plan's -0.03 V, at which the top_lsb reset NMOS (xlsbn in top_switch) would conduct and its junction be forward-biased. A copy of adc_dc's deck run directly with ngspice at typical (extracted DAC core, 31 us, more nodes saved) put the minimum at 29.5029 us, 1.3 ns after the edge that ends the conversion of code 19 and starts the next tracking phase. At that edge the bits fall, and sample and rst rise. The minimum is therefore reached with rst high, while xlsbn is on by design, and not after sampling ends.
+
+The cause is the break-before-make of dac_switch at the track edge. A cell whose plate was at vref (bl1 and bl0 for code 19) lets its pass gate on about 1.1 ns after sample rises, and a cell whose plate was at vss releases its down driver later, so its pass gate comes on 0.1 to 0.15 ns after. In that interval the vref plates discharge into vss while the vss plates (bl3 and bl2, 12 units) float. Floating, they follow top_lsb and add no capacitance to ground, so the three units' charge lands on about 6 units, and xlsbn, the smallest device, cannot supply it within a nanosecond. top_lsb fell from +0.17 to -0.22 V, and bl3 and bl2 to -0.32 V, before their pass gates pulled them back. The MSB side does the same on a smaller scale (top fell from 0.50 to 0.34 V, bm3 to -0.14 V). The depth depends on the skew between the two kinds of cell. By the charge split above, the deepest dips come from codes that leave 3 or 4 LSB units at vref and the rest at vss.
+
+The new bench lsb_dip converts five inputs on the extracted core without the logic (codes 19, 4, 253, 255 and 136, 3 us each, sample rising in 0.5 ns as the logic's buffer drives it). Two copies of xlsbn follow top_lsb through an ideal buffer, one with its gate on rst and one held off, and a third gives its current against the depth of top_lsb with rst low. One LSB of charge is one unit capacitor times vref (46.3 fC). Each figure below is from `signoff sim` of lsb_dip at one corner:
+
+==================================================  ========  =========  ========
+Figure                                              typical   slow_cold  fast_hot
+==================================================  ========  =========  ========
+top_lsb_min_v, any phase (V)                        -0.239    -0.159     -0.235
+floating_min_v, rst low (V)                         -0.058    -0.057     -0.060
+leak_lsb, through xlsbn while floating (LSB)        0.0027    0.0027     0.0086
+off_dip_lsb, xlsbn held off, all dips (LSB)         0.0070    0.0059     0.0144
+deepest_ns, below half the deepest dip (ns)         0.19      0.83       0.23
+xlsbn off, top_lsb at -0.2 V (nA)                   1.2       0.001      64
+xlsbn off, top_lsb at -0.3 V (nA)                   35        0.10       768
+xlsbn off, top_lsb at -0.4 V (nA)                   665       9.6        4341
+==================================================  ========  =========  ========
+
+The deep dip happens only while rst is high, and top_lsb is then reset for 1.5 us before rst falls, so its charge leaves no error. While top_lsb floats it stays above -0.060 V at every corner (short dips at the first trial and when the code is set), and xlsbn passes at most 0.0086 LSB in a conversion, a figure that includes the displacement charge of its junction as top_lsb follows the code. Even if the deep dips fell while top_lsb floated, an off xlsbn would pass 0.014 LSB over all five at fast_hot. Nothing in the circuit was changed.
+
+The row top_lsb_min bounds lsb_dip.top_lsb_min_v at -0.28 V. At that depth an off xlsbn draws 460 nA at fast_hot (interpolated between -0.2 and -0.3 V), so a dip held there for a whole nanosecond passes 0.01 LSB, half of the 0.02 LSB budget, and the dips measured spend under 1 ns below half their depth. The row top_lsb_leak bounds the charge through xlsbn while top_lsb floats at 0.02 LSB. Both are met at the three corners. The dip can be removed at its cause in dac_switch, which is not changed here: if the down driver is released as fast as the up driver at the track edge, every pass gate comes on within a few picoseconds of the others and no plate floats while another discharges. Clearing the trial code later in the logic would not help, since the skew comes from the release of the drivers by hold, whatever the bits. A wider xlsbn would shorten the dip but adds junction capacitance to Cp.
