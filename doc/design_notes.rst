@@ -477,4 +477,4 @@ xlsbn off, top_lsb at -0.4 V (nA)                   665       9.6        4341
 
 The deep dip happens only while rst is high, and top_lsb is then reset for 1.5 us before rst falls, so its charge leaves no error. While top_lsb floats it stays above -0.060 V at every corner (short dips at the first trial and when the code is set), and xlsbn passes at most 0.0086 LSB in a conversion, a figure that includes the displacement charge of its junction as top_lsb follows the code. Even if the deep dips fell while top_lsb floated, an off xlsbn would pass 0.014 LSB over all five at fast_hot. Nothing in the circuit was changed.
 
-The row top_lsb_min bounds lsb_dip.top_lsb_min_v at -0.28 V. At that depth an off xlsbn draws 460 nA at fast_hot (interpolated between -0.2 and -0.3 V), so a dip held there for a whole nanosecond passes 0.01 LSB, half of the 0.02 LSB budget, and the dips measured spend under 1 ns below half their depth. The row top_lsb_leak bounds the charge through xlsbn while top_lsb floats at 0.02 LSB. Both are met at the three corners. The dip can be removed at its cause in dac_switch, which is not changed here: if the down driver is released as fast as the up driver at the track edge, every pass gate comes on within a few picoseconds of the others and no plate floats while another discharges. Clearing the trial code later in the logic would not help, since the skew comes from the release of the drivers by hold, whatever the bits. A wider xlsbn would shorten the dip but adds junction capacitance to Cp.
+The row top_lsb_min bounds lsb_dip.floating_min_v, the lowest top_lsb while rst is low, at -0.28 V. The deeper dips while rst is high are not bound, since they cost no charge (adc_dc reads -0.33 V at slow_cold). At that depth an off xlsbn draws 460 nA at fast_hot (interpolated between -0.2 and -0.3 V), so a dip held there for a whole nanosecond passes 0.01 LSB, half of the 0.02 LSB budget, and the dips measured spend under 1 ns below half their depth. The row top_lsb_leak bounds the charge through xlsbn while top_lsb floats at 0.02 LSB. Both are met at the three corners. The dip can be removed at its cause in dac_switch, which is not changed here: if the down driver is released as fast as the up driver at the track edge, every pass gate comes on within a few picoseconds of the others and no plate floats while another discharges. Clearing the trial code later in the logic would not help, since the skew comes from the release of the drivers by hold, whatever the bits. A wider xlsbn would shorten the dip but adds junction capacitance to Cp.
