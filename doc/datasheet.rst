@@ -238,7 +238,7 @@ Every figure below comes from the CI run of the commit named in the README's res
      - mV
      - transistors (vcm_wake)
 
-The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's noise is an estimate from .noise of each input pair held at its integration operating point, because ngspice has no periodic noise analysis.
+The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's input-referred noise is an estimate from small-signal noise analyses, because ngspice has no periodic noise analysis and its devices make no noise in a transient. Each input pair is held halfway through its integration with the clock high, its noise referred to the input is integrated from 100 kHz to 1/(2T), where T is the time from the clock edge to its intermediate nodes at mid-supply, and the worse pair is taken. The second stage is held at the release point, where the first stage's nodes pass mid-supply, and its noise referred to a release device's gate is integrated up to 1/(2T2), where T2 runs from the release point until the latch nodes reach mid-supply. The first stage's gain to the release point, about 5, is measured in the same run from two decisions a quarter LSB either side of the threshold and refers the second stage to the input. The two stages add in power. cmp_noise runs this deck with nominal devices (the comparator noise row above). The model runs the same deck for each of its mismatch samples and adds the sample's own estimate to each decision, so the SNDR rows use that per-sample figure, which lies within a few percent of cmp_noise at each corner.
 
 The DAC core measures 204.5 um by 169.2 um (34,590 um2). The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
 

@@ -98,9 +98,9 @@ The model bench (scripts/model.py) sets the model up at the run's corner and mis
 
 - Every plate's capacitance comes from the cap_cmim instances of the extracted DAC that signoff hands the bench, at the corner's cap setting of the kit's models, with the extracted wiring folded onto the plates, onto the couplings between top, top_lsb and ref, or to ground. The device capacitance of the three nodes in the hold state comes from an AC run of the extracted core with the comparator.
 - Each unit's mismatch is drawn from the run's seed by the law of the kit's capacitor mismatch library (subcircuit cap_cmim), 1% over the square root of the area in um2.
-- The comparator's threshold, its decision time at a quarter-LSB residue and its noise estimate (.noise) come from one short ngspice run of the schematic comparator through the same header, so they carry the same sample's transistor mismatch.
+- The comparator's threshold, its decision time at a quarter-LSB residue and its noise estimate (.noise, input pairs and second stage) come from one short ngspice run of the schematic comparator through the same header, so they carry the same sample's transistor mismatch. The run holds its time step to 0.02 ns through every decision and bisects the threshold to 20 uV.
 
-It then converts a ramp of 70 samples a code from 2 LSB below zero to 2 LSB above full scale (code-density DNL and endpoint INL) and a coherent sine of 401 cycles in 4096 samples at -0.3 dBFS (SNDR and ENOB), and prints the offset and gain error as well. scripts/linearity.py holds the measurement, with its tests in tests/test_linearity.py. model_agree (scripts/model_agree.py) converts the 16 DC inputs with the transistor converter and with the model at the same corner, without mismatch, and prints both code lists.
+It then converts a ramp of 70 samples a code from 2 LSB below zero to 2 LSB above full scale (code-density DNL and endpoint INL) and a coherent sine of 401 cycles in 4096 samples at -0.3 dBFS (SNDR and ENOB), and prints the offset and gain error as well. scripts/linearity.py holds the measurement, with its tests in tests/test_linearity.py. adc_dc (scripts/adc_dc.py) converts the 16 DC inputs with the transistor converter and then with the model at the same corner, without mismatch, and prints both code lists, the transistors' code error and the largest difference between the two.
 
 ## Logic
 
@@ -153,7 +153,7 @@ Every break-before-make gap of dac_transfer is positive at the crossings, and ev
 
 ## Notes
 
-The comparator's offset is reported before any trim and is not bound. It moves the whole transfer, and the model's SNDR row needs it small enough that a sine at -0.3 dBFS does not clip, which is why the comparator's input pairs and second stage are sized by their mismatch (design notes, comparator offset and device area). Its noise is an estimate from a .noise run of each input pair held at the operating point of its integration phase, with the decision-done latch held open, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The comparator's offset is reported before any trim and is not bound. It moves the whole transfer, and the model's SNDR row needs it small enough that a sine at -0.3 dBFS does not clip, which is why the comparator's input pairs and second stage are sized by their mismatch (design notes, comparator offset and device area). Its noise is an estimate from .noise runs, since ngspice has no periodic noise analysis and its devices are silent in transient. Each input pair is held at the operating point of its integration phase and the second stage at its release point, the second stage's noise is referred to the input through the first stage's gain, and the two add in power. cmp_noise is written from the model's comparator deck by scripts/write_cmp_noise.py, so the figure it prints and the one the model adds to each decision come from one method (the datasheet gives it in full).
 
 No feedback amplifier or self-biased block is present. The comparator is dynamic, vcm_gen is a switched resistor divider and every switch is driven from the logic, so no stability or start-up row applies.
 
