@@ -66,11 +66,15 @@ doc/dac_layout.png: build/layout/dac.gds layout/render.py
 rules: build/layout/dac.gds venv
 	$(PYTHON) scripts/layout_rules.py $< --top dac
 
+# The configurations run side by side, because the drawn core's checks are short and mostly
+# on one thread, and would otherwise wait for the converter's.
 check: build test rules
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
 	status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
