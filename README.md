@@ -114,7 +114,7 @@ flow/run.py runs the stock OpenROAD flow of the PDK's platform on sar_logic with
 |---|---|---|---|
 | top_lsb_beside_ref | layout | a top_lsb line drawn beside ref's descent | bridge_error (signoff/dac.toml) |
 | fast_leg_wrong_phase | circuit | vcm_gen's fast leg switched by the wrong phase | vcm_at_wake |
-| bridge_one_unit | circuit, moves the model | the bridge drawn as one unit | dnl |
+| bridge_one_unit | circuit, moves the model | the bridge drawn as one unit | dnl_nominal (the model's DNL with nominal devices) |
 | done_after_wake | logic | result_valid left out of the clear | logic_failures |
 
 ## Power
