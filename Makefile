@@ -42,7 +42,7 @@ build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scr
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_logic_gates.v $@
 
 sim: build venv
-	@echo "adc_dc at typical: 16 DC inputs through the transistors, then the model (about 20 minutes)"
+	@echo "adc_dc at typical: 16 DC inputs through the transistors, then the model (about 5 minutes with four free cores)"
 	$(SIGNOFF) sim signoff/kolsar.toml adc_dc --corner typical --out build/sim
 
 logic: gates venv
