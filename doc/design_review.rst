@@ -141,3 +141,40 @@ After this review the findings were taken up as follows, each checked with `sign
 * adc_sleep now also checks held, done_b, set_b, clear_b and decided, and read 0.189 uA with every node at a rail at fast_hot.
 * The unused en_bar inverter stays. Without it, the load on en changes so little that only the quarter-LSB decision at slow_cold, which sits within about 10 uV of its threshold, can notice, and CI's dac_decide at slow_cold then decided that input as a 1 and gave no figure. The same run with the inverter restored decided it in 2.02 ns. This margin is the open fault of the second row above.
 * The design note on the comparator kick is on the tree, and the older note on high codes at fast_hot says where its cause was found.
+
+Review of the drawn converter
+-----------------------------
+
+The converter with its drawn DAC core, model, logic flow and datasheet was read and probed after it landed: every circuit and bench, the layout script with its extraction, the model and its parameter bench, and the pending list. Each finding below was taken up in the next change, and the last column names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Failing case
+     - Fix
+     - Run that covers it
+   * - The drawn core put +0.39 mV between top and ref when rst fell and +0.54 mV at the first trial with a zero residue (schematic core +0.008 and +0.025 mV). rst coupled 0.433 fF to ref and 0.187 fF to top, rst_b 0.360 and 0.427 fF, sample 0.181 and 0.049 fF. This offset was behind the wrong quarter-LSB decision at fast_hot, the residue of -0.229 mV at trial 128.
+     - top_switch redrawn as two mirror halves with top and ref on one track, rst and rst_b an adjacent pair behind vss, vss beside every line that top, ref or top_lsb share a cell with. Every switching net now couples to top and to ref equally within 0.017 fF. The zero-residue offset is within 0.05 mV of the schematic's at typical and slow_cold, and 0.063 and 0.082 mV from it at fast_hot, where the extracted core (+0.018 and -0.028 mV) sits nearer zero than the schematic (+0.081 and +0.054 mV).
+     - scripts/coupling_table.py on the extraction and dac_balance at three corners (design notes, couplings of the drawn core). kick_decisions in CI.
+   * - Bottom-plate tracks ran bare under the top-plate straps, a bl2 unit beside the bridge coupled 0.107 fF to top, and top_lsb ran 30 um beside vs (3.51 fF).
+     - A metal4 vss sheet under each strap between the rows, metal5 vss lines on both sides of the bridge, and top_lsb between vss lines. bl2 to top is now 0.000 fF and vs to top_lsb 0.023 fF. scripts/bridge_size.py counts every coupling from a bottom plate to top, ref and top_lsb, and the bridge is its size with no hand trim.
+     - bridge_error in signoff/dac.toml (-0.004, +0.012 and -0.023 LSB in the runs of the design notes).
+   * - The model was compared with the transistors only on code centres, and carried one fixed threshold, while the threshold in the core moved with the code state. Thresholds were also set by the simulator's time step.
+     - THRESHOLD_FIX
+     - THRESHOLD_RUNS
+   * - The comparator's noise estimate summed the input pairs only.
+     - The second stage is held at its release point and its noise is referred to the input through the first stage's gain, measured in the same run. cmp_noise is written from the model's comparator deck, so both use one estimate. The model's deck also holds its step to 0.02 ns and bisects the threshold to 20 uV.
+     - comparator_noise and sndr_stretch in CI.
+   * - CI took 46.5 minutes, because model_agree repeated adc_dc's transistor conversions at every corner.
+     - adc_dc converts the 16 inputs with the transistors and then with the model, in four decks side by side. model_agree is gone. adc_power runs its two logic settings side by side, the two sign-off configurations run side by side, and the bridge fault aims at the model's DNL with nominal devices.
+     - CI's wall time in the README.
+   * - The co-simulated decks needed rshunt=1e12 to reach an operating point at slow_cold, and three scripts each started ngspice and scanned its log.
+     - d_cosim holds every output low until its first step, so rst was low at the operating point and top, ref and top_lsb floated. rst now crosses the bridge inverted, and the decks need no rshunt. scripts/ngspice_run.py starts every ngspice run of the benches' scripts and judges its log.
+     - adc_dc and adc_wake at slow_cold.
+   * - top_lsb dipped to -0.224 V at typical and -0.30 V at slow_cold, below the plan's -0.03 V.
+     - The dip comes at the start of tracking, while rst holds top_lsb's reset NMOS on, from the break-before-make skew of dac_switch. While top_lsb floats it stays above -0.060 V and the reset NMOS passes at most 0.0086 LSB. Rows bound the floating minimum at -0.28 V and the charge at 0.02 LSB. The skew itself is not changed.
+     - lsb_dip at every corner (top_lsb_min, top_lsb_leak).
+   * - make test failed on a fresh clone with "No module named pytest", the README opened with layout before results, and the docs disagreed in places (the noise method, the pending record, superseded notes, "where en falls").
+     - make makes build/venv from requirements.txt for every target that runs Python, the README opens with the design and its results, the datasheet carries the budget table, and the notes say where they were superseded.
+     - make sim and make test as first commands on a fresh clone with an empty HOME.
