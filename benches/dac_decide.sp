@@ -41,11 +41,18 @@ xvcm vref vcm vcm_en vcm_fast vdd 0 vcm_gen
 xcmp top ref clk_cmp cmp_en cmp vdd 0 comparator
 ccmp cmp 0 5f
 
-* The comparator's inner nodes hold less charge than the default chgtol, so with the default
-* trtol the step grows to 0.24 ns as the latch regenerates and a residue under 0.5 mV can be
-* decided either way. trtol=1 holds the step to the regeneration.
-.options trtol=1
-.tran 1n 8u
+* STEP CONTROL
+* The comparator's inner nodes hold less charge than the default chgtol, so truncation control
+* hardly sees them. Each source below puts a breakpoint every break_step through the 6 ns around
+* one clk_cmp edge, which holds the step there to break_step while it may grow to 20 ns elsewhere.
+* trtol stays at its default. With the step held through each decision, trtol=1 moved decide_ns
+* by 1 ps at slow_cold.
+.param break_step=20p
+.param window=6n
+vbreak1 break1 0 pulse(0 1 2499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak2 break2 0 pulse(0 1 6499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+
+.tran 1n 8u 0 20n
 .control
 save v(clk_cmp) v(cmp) v(top) v(ref) v(vdd)
 run

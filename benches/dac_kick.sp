@@ -59,11 +59,32 @@ xvcm vref vcm vcm_en vcm_fast vdd 0 vcm_gen
 xcmp top ref clk_cmp cmp_en cmp vdd 0 comparator
 ccmp cmp 0 5f
 
-* The comparator's inner nodes hold less charge than the default chgtol, so with the default
-* trtol the step grows to 0.24 ns as the latch regenerates and a residue under 0.5 mV can be
-* decided either way. trtol=1 holds the step to the regeneration.
-.options trtol=1
-.tran 1n 24.5u
+* STEP CONTROL
+* The comparator's inner nodes hold less charge than the default chgtol, so truncation control
+* hardly sees them. Each source below puts a breakpoint every break_step through the 6 ns around
+* one clk_cmp edge, which holds the step there to break_step while it may grow to 20 ns elsewhere.
+* trtol stays at its default. With the step held through each decision, trtol=1 changed no decision
+* and moved kick_lsb by 0.0001 at fast_hot.
+.param break_step=20p
+.param window=6n
+vbreak01 break01 0 pulse(0 1 2999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak02 break02 0 pulse(0 1 5999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak03 break03 0 pulse(0 1 8999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak04 break04 0 pulse(0 1 9999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak05 break05 0 pulse(0 1 10999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak06 break06 0 pulse(0 1 11999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak07 break07 0 pulse(0 1 12999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak08 break08 0 pulse(0 1 13999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak09 break09 0 pulse(0 1 14999.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak10 break10 0 pulse(0 1 17499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak11 break11 0 pulse(0 1 18499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak12 break12 0 pulse(0 1 19499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak13 break13 0 pulse(0 1 20499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak14 break14 0 pulse(0 1 21499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak15 break15 0 pulse(0 1 22499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+vbreak16 break16 0 pulse(0 1 23499.5n {break_step} {break_step} {break_step} {4*break_step} {window/(4*break_step)})
+
+.tran 1n 24.5u 0 20n
 .control
 save v(clk_cmp) v(cmp) v(top) v(ref) v(vdd) v(vref_source)
 run
