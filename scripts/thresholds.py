@@ -17,6 +17,7 @@ READ_LEVEL = 0.5        # first stage's common mode, as a fraction of vdd, where
 STATES = (16, 128, 240, 254)
 OFFSETS = (-0.25, 0.0, 0.25, 0.5)    # LSB from the trial level
 LONGEST_STEP = 20e-9
+TOLERANCE = 30e-6       # V at the top plate, about 0.01 LSB
 LINES = ("sample", "rst", "clk", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")
 DECISION = re.compile(r"^decision\s+(.*)$", re.M)
 FIELDS = ("state", "vin", "residue", "decided", "differential")
@@ -234,8 +235,17 @@ def threshold(rows):
     if attenuation <= 0:
         raise MeasurementError(f"state {state}: the residue rises with the input")
 
-    # The comparator's own decisions must fall on either side of that threshold.
-    conflicts = int(np.sum((residue > theta) != (decided == 1)))
+    # The comparator's own decisions bound the threshold. The differential is read before the latch
+    # decides, so a residue within TOLERANCE of the threshold can fall on the other side of it. The
+    # threshold is then moved to that residue, and further out it counts as a conflict.
+    ones = residue[decided == 1]
+    zeros = residue[decided == 0]
+    floor = zeros.max() if zeros.size else -math.inf
+    ceiling = ones.min() if ones.size else math.inf
+    if floor >= ceiling:
+        raise MeasurementError(f"state {state}: a residue decided as 0 lies above one decided as 1")
+    conflicts = int(theta < floor - TOLERANCE) + int(theta > ceiling + TOLERANCE)
+    theta = min(max(theta, floor), ceiling)
     transition = vin[lower] + (residue[lower] - theta) / attenuation
     return {"theta": theta, "attenuation": attenuation, "conflicts": conflicts, "transition": transition}
 

@@ -114,10 +114,28 @@ def test_threshold_outside_the_staircase_fails():
         thresholds.threshold(staircase(128, 3e-3))
 
 
-def test_threshold_counts_decisions_against_the_differential():
-    rows = staircase(128, 0.1e-3)
-    rows[0]["decided"] = 1 - rows[0]["decided"]
+def test_decision_near_the_threshold_moves_it():
+    rows = staircase(128, -0.31e-3)
+    rows[2]["decided"] = 1    # residue -0.32 mV, 10 uV below the differential's zero
+    result = thresholds.threshold(rows)
+    assert result["conflicts"] == 0
+    assert result["theta"] == pytest.approx(rows[2]["residue"], abs=1e-12)
+
+
+def test_decision_far_from_the_threshold_conflicts():
+    rows = staircase(128, -0.25e-3)
+    rows[2]["decided"] = 1    # residue -0.32 mV, 70 uV below the differential's zero
     assert thresholds.threshold(rows)["conflicts"] == 1
+    rows = staircase(128, 0.43e-3)
+    rows[1]["decided"] = 0    # residue +0.5 mV, 70 uV above
+    assert thresholds.threshold(rows)["conflicts"] == 1
+
+
+def test_decisions_out_of_order_fail():
+    rows = staircase(128, 0.1e-3)
+    rows[0]["decided"] = 0
+    with pytest.raises(MeasurementError):
+        thresholds.threshold(rows)
 
 
 def test_threshold_of_two_decisions_fails():
