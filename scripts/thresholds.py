@@ -20,6 +20,7 @@ LONGEST_STEP = 20e-9
 TOLERANCE = 30e-6       # V at the top plate, about 0.01 LSB
 LINES = ("sample", "rst", "clk", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")
 DECISION = re.compile(r"^decision\s+(.*)$", re.M)
+FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|failed!|fatal", re.I | re.M)
 FIELDS = ("state", "vin", "residue", "decided", "differential")
 
 
@@ -181,6 +182,10 @@ def deck(title, states, offsets=OFFSETS, includes=(), fine_walk=False):
 
 # MEASUREMENT
 def read_decisions(text):
+    # A failed measure keeps its old value, so an aborted run still prints whole decision lines.
+    found = FAILURES.search(text)
+    if found:
+        raise MeasurementError(f"the run failed ({found.group(0).strip()})")
     rows = []
     for match in DECISION.finditer(text):
         fields = match.group(1).split()

@@ -196,3 +196,12 @@ def test_model_step_between_levels():
 def test_model_step_without_one_crossing_fails(codes):
     with pytest.raises(MeasurementError):
         model_transitions.model_step(np.array(codes), 16, np.arange(10) * 0.1)
+
+
+@pytest.mark.parametrize("failure", ["doAnalyses: TRAN:  Timestep too small; time = 5.25e-05", "run simulation(s) aborted",
+                                     "Error: measure  top_before  find(AT) : out of interval",
+                                     " meas tran released when common=0.66 fall=1 from=1.17e-04 failed!"])
+def test_aborted_run_fails(failure):
+    rows = [row for state in thresholds.STATES for row in staircase(state, 0.0)]
+    with pytest.raises(MeasurementError):
+        thresholds.kick_spread(failure + "\n" + log_text(rows), 1.0)
