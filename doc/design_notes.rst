@@ -293,3 +293,83 @@ Operating point of the converter decks at slow_cold
 ---------------------------------------------------
 
 The first CI run with the resized comparator gave no figure for adc_dc, adc_wake and model_agree at slow_cold. In all three the operating point failed under dynamic gmin stepping, true gmin stepping and source stepping, and the transient start-up that follows stopped with a time step too small, while typical and fast_hot converged as before. At that point the logic's outputs are still undefined, so its bridges drive every control line to vdd/2, and at -40 C the nodes between off devices are held by almost nothing. The same deck, cut to 3 us and run with ngspice alone, failed in the same way, and with `.options rshunt=1e12` it converged in dynamic gmin stepping. The decks written by scripts/write_adc_decks.py, which model_agree uses as well, now carry that option. 1 TOhm leaks under 2 pA from a node at 1.32 V.
+
+Time step through the comparator's decisions
+--------------------------------------------
+
+The comparator's inner nodes hold under a femtocoulomb, so ngspice's truncation control hardly looks at them, and a threshold taken with the step left to it is partly the simulator's. Every bench that resolves a threshold (dac_kick, dac_decide, kick_spread and model_transitions) now holds the step through each decision with breakpoints. A pulse source on a node of its own puts a corner every break_step (20 ps) through a window from 0.5 ns before each deciding clk_cmp edge to 5.5 ns after it in dac_kick and dac_decide, and to 4.5 ns after it in the staircase decks. Because ngspice cuts the step after each breakpoint, the steps there are 1 to 10 ps. Elsewhere the step may grow to 20 ns. dac_kick and dac_decide no longer set trtol=1.
+
+Each bench was run at break_step = 20 ps with `signoff sim` and then at 10 ps, by rerunning the deck that signoff wrote with only that parameter changed (ngspice alone in a copy of the run folder). The DAC core is its extraction and the comparator, sample_switch and vcm_gen are schematics in every run below.
+
+================================  ===========  =====================  =====================  =========
+Bench and figure                  Corner       20 ps                  10 ps                  Limit
+================================  ===========  =====================  =====================  =========
+dac_kick, kick_errors             fast_hot     1 (6 us)               1 (6 us)               0
+dac_kick, kick_lsb                fast_hot     0.04671                0.04662                (0.1)
+dac_decide, decide_ns             slow_cold    2.263                  2.264                  10
+kick_spread, spread_lsb           fast_hot     0.06820                0.06850                0.1
+model_transitions, levels (a)     typical      reference              0.0004                 0.1
+================================  ===========  =====================  =====================  =========
+
+(a) The transistor transition levels only, which are all that the step reaches, as the largest change of a level in LSB. The pair was first run at fast_hot, where the 10 ps run stopped at 52.5 us with a time step too small at node vref, at the first clk_cmp edge of a walk (an edge without breakpoints), so the pair was taken at typical.
+
+Every figure moved by well under a tenth of its limit. The runs are build/runs/kick_final20_ff and kick_final10_ff, decide_final20_ss and decide_final10_ss, spread_ff and spread10_ff, trans_typical and trans10_tt.
+
+- trtol. With the breakpoints in place, dac_kick at fast_hot with trtol=1 gave kick_lsb 0.04679 against 0.04670 without it (both with a 1 ns longest step), and the same wrong decision at 6 us. dac_decide at slow_cold gave 2.263 ns with and without it. trtol=1 only made the steps between decisions shorter, so it was dropped.
+- Longest step. The decks used to step at most 1 ns. A staircase deck with three decisions at trial 128 at fast_hot read the same residues within 1 uV and the same first-stage differentials within 3 uV with a 20 ns longest step, and took 39 s instead of 85 s. dac_kick and dac_decide take the same 20 ns, and dac_kick now runs in about 3 minutes a corner.
+- Edges of the walk. Breakpoints at every clk_cmp edge of a walk to trial 254, rather than at the deciding edge only, changed the residue before the decision by 0.1 uV and the differential by 0.2 uV at fast_hot (two conversions, 18.5 us). The staircase decks therefore hold the step at the deciding edges only.
+- First decision. In a staircase deck whose first conversion was measured, the first decision at trial 254 at fast_hot read the first stage about 0.7 mV (at the input) off the same input decided later in a longer run. The decks now start with one conversion that is not measured.
+
+dac_kick at fast_hot still decides the residue of -0.23 mV at trial 128 (6 us) as a 1 under the step control. kick_spread puts the comparator's threshold in the core at that state at -0.29 mV, so this decision is the circuit's, not the simulator's. dac_kick read no wrong decision at typical (kick_lsb 0.054) and slow_cold (0.028), in build/runs/kick_final20_typical and kick_final20_slow_cold.
+
+Comparator threshold in the core
+--------------------------------
+
+kick_spread and model_transitions write a staircase deck (scripts/thresholds.py) of the DAC core, sample_switch, vcm_gen and comparator, driven as in dac_kick. Each conversion tracks for 1 us, samples when rst falls and walks its trial codes at 1 us cycles, with every earlier decision set towards the code state that it measures. Four inputs at -0.25, 0, +0.25 and +0.5 LSB from the trial level give four residues 0.8 mV apart at each state. For each decision the deck prints top minus ref 1 ns before clk_cmp rises, the decision, and fn_n minus fn_p when the first stage's common mode has fallen to half of vdd. The threshold is where that differential, interpolated between the two residues on either side of its sign change, is zero. The decisions bound it, and a decision within 30 uV of it moves it to that residue. The attenuation of top is the slope of the residue against the input, and the transition level is T = vin + (r - theta)/a.
+
+The read instant was chosen against fine staircases, each with the residues 20 to 40 uV apart, run with ngspice on decks that signoff had written (extracted core):
+
+- fast_hot, trial 128, 11 residues. The decision changed between -0.2985 mV (1) and -0.3386 mV (0), and the second stage took longest to split at -0.2985 mV (1.32 ns against 1.0 ns), so the threshold is about -0.30 mV. The differential read at a common mode of 0.75, 0.6, 0.5, 0.4 and 0.3 of vdd gave -0.405, -0.325, -0.302, -0.283 and -0.265 mV.
+- slow_cold, trial 16, 9 residues. The decision changed between -0.007 mV (1) and -0.028 mV (0). At half of vdd the differential gave -0.020 mV, and kick_spread's four-residue staircase at the same corner gave -0.022 mV. At 0.4 and 0.3 of vdd the differential had already been pulled by the regenerating latch and changed sign more than once.
+
+Early reads see the turn-on kick before the input has been integrated, and late ones see the latch, so half of vdd is taken at every corner.
+
+kick_spread, `signoff sim` at each corner (extracted core):
+
+===========  ==========  ==========  ==========  ==========  ===========  ==========  ========
+Corner       Trial 16    Trial 128   Trial 240   Trial 254   Attenuation  spread_lsb  Run time
+===========  ==========  ==========  ==========  ==========  ===========  ==========  ========
+typical      -0.065 mV   +0.057 mV   +0.478 mV   +0.413 mV   0.839        0.166       5.1 min
+slow_cold    -0.022 mV   +0.159 mV   +0.485 mV   +0.402 mV   0.853        0.152       6.1 min
+fast_hot     -0.173 mV   -0.290 mV   -0.070 mV   -0.093 mV   0.827        0.068       5.9 min
+===========  ==========  ==========  ==========  ==========  ===========  ==========  ========
+
+The run times are wall times of one thread on a machine shared with other runs. The runs are build/runs/spread_tt, spread_ss and spread_ff.
+
+The row is met at fast_hot and missed at typical by 0.066 LSB and at slow_cold by 0.052 LSB. The signs of the decisions alone show the miss at slow_cold: a residue of +0.445 mV at trial 240 was decided as a 0 and one of +0.362 mV at trial 16 as a 1, while the threshold at trial 16 is -0.02 mV from the fine staircase. At typical and slow_cold the threshold rises with the number of MSB plates on vref (model_transitions at slow_cold, in mV: -0.022, -0.005, +0.053, +0.142, +0.298 and +0.433 at trials 16, 32, 64, 128, 192 and 240). This agrees with the earlier finding that the comparator's turn-on kick reaches top through the plate drivers and the vref pin, whose source impedance top sees only through the plates on vref, while ref takes it through Cr behind its NMOS copies. To check that path, kick_spread's deck at typical (as signoff wrote it) was rerun with ngspice and 10 pF from the vref pin to ground, a bench part (build/runs/spread_vref10p_tt). The thresholds at trials 16, 128, 240 and 254 then read -0.067, +0.042, +0.238 and +0.186 mV, and the spread fell from 0.166 to 0.093 LSB. About half of the code dependence is the vref path's impedance, and the rest rises with the code as well. Nothing was changed in the circuits for it here.
+
+Transition levels against the model
+-----------------------------------
+
+model_transitions runs the staircase deck at trials 16, 32, 64, 128, 192 and 240 and takes the transistor core's transition level at the carries 15/16 to 239/240 from it. The model's level is the input at which its code reaches the carry in a staircase of 0.002 LSB over 1.5 LSB either side, run through model/kolsar_model.sv with the parameters of scripts/model.py at the same corner, without mismatch and with its comparator noise and kT/C noise set to zero. A run took 364, 423 and 374 s of one thread at typical, slow_cold and fast_hot, almost all of it the transistor deck.
+
+The transition levels in LSB above each carry, transistor core (T) and model (M):
+
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+Carry  typical T   typical M   slow_cold T slow_cold M fast_hot T  fast_hot M
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+16     +0.167      +0.015      +0.116      -0.031      +0.227      +0.015
+32     +0.145      +0.009      +0.104      -0.037      +0.211      +0.009
+64     +0.128      +0.027      +0.102      -0.019      +0.218      +0.029
+128    +0.140      +0.050      +0.090      +0.000      +0.270      +0.050
+192    +0.090      +0.050      +0.060      +0.000      +0.250      +0.050
+240    +0.020      +0.030      +0.000      -0.020      +0.190      +0.030
+=====  ==========  ==========  ==========  ==========  ==========  ==========
+
+transition_diff_lsb is 0.152 at typical, 0.147 at slow_cold and 0.221 at fast_hot.
+The runs are build/runs/trans_typical, trans_slow_cold and trans_fast_hot (`signoff sim`, extracted core). The row is missed at every corner. Two things in the core are not in the model:
+
+- A static residue. With the input exactly at the trial level, top minus ref before the decision reads +0.44 to +0.53 mV at typical, +0.34 to +0.49 mV at slow_cold and +0.51 to +0.58 mV at fast_hot over the six states, about 0.15 LSB at the input. This is the charge that the drawn core's rst and sample lines put on top and ref, which the model leaves out because it counts those lines as still. It lifts every transistor level by about the same amount.
+- The code-dependent threshold above, which spans 0.46 mV (0.13 LSB) over the six states at slow_cold and 0.40 mV at typical, against one fixed comparator offset in the model.
+
+The differences span 0.16, 0.13 and 0.06 LSB over the six carries at typical, slow_cold and fast_hot. One offset at each corner that splits them would leave at most 0.08 LSB, so the model could meet the row with a fixed in-core offset (the static residue less a mean in-core threshold) taken from a block bench at the same corner, with little margin at typical. A threshold for each code state from the same kind of staircase deck would remove the rest. Neither was added, because the model's parameters are set in scripts/model.py. Its comparator offset is also coarse, because the bisection in its comparator deck runs 9 steps over 80 mV and ends on a 0.16 mV bracket (0.05 LSB), and that deck holds its step to 50 ps rather than 20 ps.
