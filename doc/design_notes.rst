@@ -297,7 +297,7 @@ The first CI run with the resized comparator gave no figure for adc_dc, adc_wake
 Time step through the comparator's decisions
 --------------------------------------------
 
-The comparator's inner nodes hold under a femtocoulomb, so ngspice's truncation control hardly looks at them, and a threshold taken with the step left to it is partly the simulator's. Every bench that resolves a threshold (dac_kick, dac_decide, kick_spread and model_transitions) now holds the step through each decision with breakpoints. A pulse source on a node of its own puts a corner every break_step (20 ps) through a window from 0.5 ns before each deciding clk_cmp edge to 5.5 ns after it in dac_kick and dac_decide, and to 4.5 ns after it in the staircase decks. Because ngspice cuts the step after each breakpoint, the steps there are 1 to 10 ps. Elsewhere the step may grow to 20 ns. dac_kick and dac_decide no longer set trtol=1.
+The comparator's inner nodes hold under a femtocoulomb, so ngspice's truncation control hardly looks at them, and a threshold taken with the step left to it is partly the simulator's. Every bench that resolves a threshold (dac_kick, dac_decide, kick_spread and model_transitions) now holds the step through each decision with breakpoints. A pulse source on a node of its own puts a corner every break_step (20 ps) through a window from 0.5 ns before each deciding clk_cmp edge to 5.5 ns after it in dac_kick and dac_decide, and to 4.5 ns after it in the staircase decks. Because ngspice cuts the step after each breakpoint, the steps there are a few picoseconds. Elsewhere the step may grow to 20 ns. dac_kick and dac_decide no longer set trtol=1.
 
 Each bench was run at break_step = 20 ps with `signoff sim` and then at 10 ps, by rerunning the deck that signoff wrote with only that parameter changed (ngspice alone in a copy of the run folder). The DAC core is its extraction and the comparator, sample_switch and vcm_gen are schematics in every run below.
 
