@@ -1,10 +1,9 @@
 import math
-import os
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
+
+from ngspice_run import MeasurementError
 
 BITS = 8
 CYCLE = 1e-6
@@ -14,7 +13,7 @@ HOLD = 0.5e-6           # sampling instant to the first trial, when sample falls
 WINDOW = 5e-9           # fine-step window around each deciding clk_cmp edge
 LEAD = 0.5e-9           # of which before the edge
 READ_LEVEL = 0.5        # first stage's common mode, as a fraction of vdd, where its differential is read
-STATES = (16, 128, 240, 254)
+STATES = (16, 128, 240, 254)   # the code states whose thresholds kick_spread compares
 OFFSETS = (-0.25, 0.0, 0.25, 0.5)    # LSB from the trial level
 LONGEST_STEP = 20e-9
 TOLERANCE = 30e-6       # V at the top plate, about 0.01 LSB
@@ -23,9 +22,6 @@ DECISION = re.compile(r"^decision\s+(.*)$", re.M)
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|failed!|fatal", re.I | re.M)
 FIELDS = ("state", "vin", "residue", "decided", "differential")
 
-
-class MeasurementError(Exception):
-    pass
 
 
 def walk(trial):
@@ -275,42 +271,10 @@ def spread(results, vref, expected):
     return (max(thetas) - min(thetas)) / lsb
 
 
-KICK_SPREAD = "KOLSAR kick_spread: in-core comparator threshold at four code states after a walk, DAC core and comparator"
-
-
-def kick_spread(text, vref):
-    """Each state's threshold in mV, the mean attenuation and the spread in LSB, from the run's log."""
-    results = by_state(read_decisions(text))
+def kick_spread(results, vref):
+    """Each spread state's threshold in mV, their mean attenuation and the spread in LSB."""
     figure = spread(results, vref, STATES)
     printed = {f"theta_{state}_mv": results[state]["theta"] * 1e3 for state in STATES}
     printed["attenuation"] = float(np.mean([results[state]["attenuation"] for state in STATES]))
     printed["spread_lsb"] = figure
     return printed
-
-
-def main(arguments):
-    # thresholds.py write DECK types out the kick_spread deck. Without arguments it measures the
-    # run in $SIGNOFF_DIR, as the bench's post step.
-    if arguments[:1] == ["write"] and len(arguments) == 2:
-        Path(arguments[1]).write_text(deck(KICK_SPREAD, STATES))
-        return 0
-    if arguments:
-        print("usage: thresholds.py [write DECK]", file=sys.stderr)
-        return 1
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-        printed = kick_spread((folder / "run.log").read_text(errors="replace"), vref)
-    except KeyError as error:
-        print(f"thresholds: the environment lacks {error}", file=sys.stderr)
-        return 1
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"thresholds: {error}", file=sys.stderr)
-        return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.5g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

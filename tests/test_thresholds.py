@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-import model_transitions  # noqa: E402
+import core_thresholds  # noqa: E402
 import thresholds  # noqa: E402
 from thresholds import MeasurementError  # noqa: E402
 
@@ -25,6 +25,10 @@ def staircase(state, theta, attenuation=0.84, static=0.5e-3, gain=2.5, curvature
         rows.append({"state": state, "vin": vin, "residue": residue, "decided": int(residue > theta),
                      "differential": differential})
     return rows
+
+
+def spread_of(text, vref=1.0):
+    return thresholds.kick_spread(thresholds.by_state(thresholds.read_decisions(text)), vref)
 
 
 def log_text(rows, finished=True):
@@ -147,7 +151,7 @@ def test_threshold_of_two_decisions_fails():
 @pytest.mark.parametrize("order", list(itertools.permutations([-0.2e-3, 0.1e-3, 0.3e-3, 0.5e-3]))[:6])
 def test_spread_in_both_orders(order):
     rows = [row for state, theta in zip(thresholds.STATES, order) for row in staircase(state, theta)]
-    printed = thresholds.kick_spread(log_text(rows), 1.0)
+    printed = spread_of(log_text(rows))
     assert printed["spread_lsb"] == pytest.approx(0.7e-3 / (0.84 * LSB), rel=1e-6)
     for state, theta in zip(thresholds.STATES, order):
         assert printed[f"theta_{state}_mv"] == pytest.approx(theta * 1e3, abs=1e-5)
@@ -156,20 +160,20 @@ def test_spread_in_both_orders(order):
 def test_spread_of_a_missing_state_fails():
     rows = [row for state in thresholds.STATES[:3] for row in staircase(state, 0.0)]
     with pytest.raises(MeasurementError):
-        thresholds.kick_spread(log_text(rows), 1.0)
+        spread_of(log_text(rows))
 
 
 def test_spread_with_a_decision_against_the_threshold_fails():
     rows = [row for state in thresholds.STATES for row in staircase(state, 0.0)]
     rows[5]["decided"] = 1 - rows[5]["decided"]
     with pytest.raises(MeasurementError):
-        thresholds.kick_spread(log_text(rows), 1.0)
+        spread_of(log_text(rows))
 
 
 def test_unfinished_run_fails():
     rows = [row for state in thresholds.STATES for row in staircase(state, 0.0)]
     with pytest.raises(MeasurementError):
-        thresholds.kick_spread(log_text(rows, finished=False), 1.0)
+        spread_of(log_text(rows, finished=False))
 
 
 @pytest.mark.parametrize("line", ["decision 128 0.5 0.001 1", "decision 128 0.5 nan 1 0.002",
@@ -179,23 +183,30 @@ def test_garbled_decision_fails(line):
         thresholds.read_decisions(line + "\ndecisions done\n")
 
 
-def test_post_without_a_log_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    assert thresholds.main([]) == 1
+def test_bench_without_the_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"):
+        monkeypatch.delenv(name, raising=False)
+    assert core_thresholds.main() == 1
+    assert "environment" in capsys.readouterr().err
 
 
-# MODEL TRANSITIONS
+def test_staircase_covers_the_carries_and_the_spread_states():
+    assert set(core_thresholds.CARRIES) <= set(core_thresholds.STATES)
+    assert set(thresholds.STATES) <= set(core_thresholds.STATES)
+    assert list(core_thresholds.STATES) == sorted(set(core_thresholds.STATES))
+
+
+# CORE THRESHOLDS
 def test_model_step_between_levels():
     levels = np.arange(10) * 0.1
     codes = np.array([15, 15, 15, 15, 16, 16, 16, 17, 17, 17])
-    assert model_transitions.model_step(codes, 16, levels) == pytest.approx(0.35)
+    assert core_thresholds.model_step(codes, 16, levels) == pytest.approx(0.35)
 
 
 @pytest.mark.parametrize("codes", [[15] * 10, [16] * 10, [15, 15, 16, 16, 15, 16, 16, 16, 16, 16]])
 def test_model_step_without_one_crossing_fails(codes):
     with pytest.raises(MeasurementError):
-        model_transitions.model_step(np.array(codes), 16, np.arange(10) * 0.1)
+        core_thresholds.model_step(np.array(codes), 16, np.arange(10) * 0.1)
 
 
 @pytest.mark.parametrize("failure", ["doAnalyses: TRAN:  Timestep too small; time = 5.25e-05", "run simulation(s) aborted",
@@ -204,4 +215,4 @@ def test_model_step_without_one_crossing_fails(codes):
 def test_aborted_run_fails(failure):
     rows = [row for state in thresholds.STATES for row in staircase(state, 0.0)]
     with pytest.raises(MeasurementError):
-        thresholds.kick_spread(failure + "\n" + log_text(rows), 1.0)
+        spread_of(failure + "\n" + log_text(rows))

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,34 +7,26 @@ import numpy as np
 
 import model
 import thresholds
-from linearity import MeasurementError as ModelError
+from ngspice_run import MeasurementError, run_deck
 
-CARRIES = (16, 32, 64, 128, 192, 240)
+CARRIES = (16, 32, 64, 128, 192, 240)   # trials that decide the major carries 15/16 to 239/240
+STATES = tuple(sorted(set(CARRIES) | set(thresholds.STATES)))
 MODEL_SPAN = 1.5        # LSB either side of each carry
 MODEL_STEP = 0.002      # LSB
-TITLE = "KOLSAR model_transitions: in-core threshold and residue at the trials of the major carries, DAC core and comparator"
+TITLE = "KOLSAR core_thresholds: in-core threshold and residue at the spread states and the major carries, DAC core and comparator"
 
 
 # TRANSISTORS
-def transistor_levels(settings):
-    """Transition level (V) and threshold state of each carry, from one staircase run of the core."""
-    folder = settings["folder"]
-    text = thresholds.deck(TITLE, CARRIES, includes=(settings["header"], settings["netlist"]))
-    (folder / "transitions.sp").write_text(text)
-    with open(folder / "transitions.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "transitions.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "transitions.log").read_text(errors="replace")
-    found = model.FAILURES.search(output)
-    if found or done.returncode:
-        reason = found.group(0).strip() if found else f"exit status {done.returncode}"
-        raise thresholds.MeasurementError(f"ngspice run transitions failed ({reason}), see {folder / 'transitions.log'}")
-    results = thresholds.by_state(thresholds.read_decisions(output))
-    missing = [carry for carry in CARRIES if carry not in results]
+def transistor_states(settings):
+    """Threshold, attenuation and transition level of every state, from one staircase run of the core."""
+    text = thresholds.deck(TITLE, STATES, includes=(settings["header"], settings["netlist"]))
+    results = thresholds.by_state(thresholds.read_decisions(run_deck(text, settings["folder"], "staircase")))
+    missing = [state for state in STATES if state not in results]
     if missing:
-        raise thresholds.MeasurementError(f"the transistor run has no decisions at trial {missing}")
-    wrong = [carry for carry in CARRIES if results[carry]["conflicts"]]
+        raise MeasurementError(f"the transistor run has no decisions at trial {missing}")
+    wrong = [state for state in CARRIES if results[state]["conflicts"]]
     if wrong:
-        raise thresholds.MeasurementError(f"decisions at trial {wrong} disagree with the threshold from the differential")
+        raise MeasurementError(f"decisions at trial {wrong} disagree with the threshold from the differential")
     return results
 
 
@@ -44,10 +35,10 @@ def model_step(codes, carry, levels):
     """Input at which the model's code first reaches the carry, between two staircase levels."""
     below = codes < carry
     if below.all() or not below.any():
-        raise thresholds.MeasurementError(f"the model's codes do not cross {carry} within {MODEL_SPAN} LSB")
+        raise MeasurementError(f"the model's codes do not cross {carry} within {MODEL_SPAN} LSB")
     first = int(np.argmin(below))
     if below[first:].any():
-        raise thresholds.MeasurementError(f"the model's codes cross {carry} more than once")
+        raise MeasurementError(f"the model's codes cross {carry} more than once")
     return (levels[first - 1] + levels[first]) / 2
 
 
@@ -71,27 +62,28 @@ def main():
     root = Path.cwd()
     try:
         settings = model.environment()
-        transistors = transistor_levels(settings)
+        transistors = transistor_states(settings)
+        printed = thresholds.kick_spread(transistors, settings["vref"])
         modelled, figures = model_levels(settings, root)
-    except (thresholds.MeasurementError, ModelError, OSError, ValueError) as error:
-        print(f"model_transitions: {error}", file=sys.stderr)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"core_thresholds: {error}", file=sys.stderr)
         return 1
 
     lsb = settings["vref"] / (1 << thresholds.BITS)
-    printed = {}
+    for state in STATES:
+        printed[f"theta_{state}_mv"] = transistors[state]["theta"] * 1e3
     for carry in CARRIES:
         printed[f"transistor_{carry}_lsb"] = transistors[carry]["transition"] / lsb
         printed[f"model_{carry}_lsb"] = modelled[carry] / lsb
-        printed[f"theta_{carry}_mv"] = transistors[carry]["theta"] * 1e3
     differences = [abs(transistors[carry]["transition"] - modelled[carry]) / lsb for carry in CARRIES]
     printed["transition_diff_lsb"] = max(differences)
-    printed["attenuation"] = float(np.mean([transistors[carry]["attenuation"] for carry in CARRIES]))
+    printed["carry_attenuation"] = float(np.mean([transistors[carry]["attenuation"] for carry in CARRIES]))
     printed["model_attenuation"] = figures["attenuation"]
     printed["model_cmp_offset_mv"] = figures["cmp_offset_mv"]
     printed["run_s"] = time.monotonic() - began
     for name, value in printed.items():
         if not math.isfinite(value):
-            print(f"model_transitions: {name} is not finite", file=sys.stderr)
+            print(f"core_thresholds: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
