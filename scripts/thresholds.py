@@ -16,6 +16,7 @@ READ_LEVEL = 0.5        # first stage's common mode, as a fraction of vdd, where
 STATES = (16, 128, 240, 254)   # the code states whose thresholds kick_spread compares
 OFFSETS = (-0.25, 0.0, 0.25, 0.5)    # LSB from the trial level
 LONGEST_STEP = 20e-9
+WALK_STEP = 100e-12     # breakpoint spacing at the edges of a walk
 TOLERANCE = 30e-6       # V at the top plate, about 0.01 LSB
 LINES = ("sample", "rst", "clk", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")
 DECISION = re.compile(r"^decision\s+(.*)$", re.M)
@@ -93,7 +94,7 @@ def wrapped(name, nodes, points, width=6):
     return f"{name} {nodes} pwl(" + "\n+ ".join(rows) + ")"
 
 
-def deck(title, states, offsets=OFFSETS, includes=(), fine_walk=False):
+def deck(title, states, offsets=OFFSETS, includes=(), walk_step=WALK_STEP):
     conversions, stop = schedule(states, offsets)
     changes = levels(conversions)
     lines = [title, ""]
@@ -125,18 +126,21 @@ def deck(title, states, offsets=OFFSETS, includes=(), fine_walk=False):
               "xcmp top ref clk_cmp cmp_en cmp vdd 0 comparator",
               "ccmp cmp 0 5f", ""]
 
-    if fine_walk:
-        edges = [edge for item in conversions for edge in item["edges"] if not item["warming"]]
-    else:
-        edges = [item["edges"][-1] for item in conversions if not item["warming"]]
+    deciding = [item["edges"][-1] for item in conversions if not item["warming"]]
+    walking = [edge for item in conversions for edge in item["edges"] if item["warming"] or edge != item["edges"][-1]]
     lines += ["* STEP CONTROL",
               "* The comparator's inner nodes hold less charge than the default chgtol, so truncation control",
               "* hardly sees them. Each source puts a breakpoint every break_step through the window around one",
               "* deciding clk_cmp edge, which holds the step there to break_step while it stays long elsewhere.",
-              f".param break_step=20p", f".param window={WINDOW * 1e9:g}n"]
-    for index, edge in enumerate(edges):
+              "* The edges of the walks get coarser breakpoints, every walk_step. Without them a 20 ns step ran",
+              "* into a walk edge and stopped with a time step too small at node vref.",
+              f".param break_step=20p", f".param walk_step={walk_step * 1e12:g}p", f".param window={WINDOW * 1e9:g}n"]
+    for index, edge in enumerate(deciding):
         lines.append(f"vbreak{index:03d} break{index:03d} 0 pulse(0 1 {(edge - LEAD) * 1e9:.3f}n {{break_step}} "
                      "{break_step} {break_step} {4*break_step} {window/(4*break_step)})")
+    for index, edge in enumerate(walking):
+        lines.append(f"vwalk{index:03d} walk{index:03d} 0 pulse(0 1 {(edge - LEAD) * 1e9:.3f}n {{walk_step}} "
+                     "{walk_step} {walk_step} {4*walk_step} {window/(4*walk_step)})")
     lines.append("")
 
     decided = [(item, item["edges"][-1]) for item in conversions if not item["warming"]]

@@ -65,13 +65,16 @@ def test_schedule_keeps_the_cycle_timing():
     assert conversions[2]["lsb"] == pytest.approx(128.5)
 
 
-def test_deck_steps_finely_at_the_deciding_edges_only():
+def test_deck_steps_finely_at_the_deciding_edges_and_coarsely_at_the_walks():
     text = thresholds.deck("KOLSAR test", (16, 128), (0.0, 0.5))
     starts = [float(value) for value in re.findall(r"^vbreak\d+ \S+ 0 pulse\(0 1 ([\d.]+)n", text, re.M)]
     conversions, _ = thresholds.schedule((16, 128), (0.0, 0.5))
     assert starts == pytest.approx([(item["edges"][-1] - thresholds.LEAD) * 1e9 for item in conversions[1:]])
-    whole = thresholds.deck("KOLSAR test", (16, 128), (0.0, 0.5), fine_walk=True)
-    assert len(re.findall(r"^vbreak", whole, re.M)) == 10
+    walks = [float(value) for value in re.findall(r"^vwalk\d+ \S+ 0 pulse\(0 1 ([\d.]+)n \{walk_step\}", text, re.M)]
+    expected = [edge for item in conversions for edge in item["edges"] if item["warming"] or edge != item["edges"][-1]]
+    assert walks == pytest.approx([(edge - thresholds.LEAD) * 1e9 for edge in expected])
+    assert len(walks) == 10
+    assert ".param walk_step=100p" in text
 
 
 def test_deck_sets_the_walked_code():
