@@ -558,3 +558,20 @@ The runs are build/runs/trans_typical, trans_slow_cold and trans_fast_hot (`sign
 - The code-dependent threshold above, which spans 0.46 mV (0.13 LSB) over the six states at slow_cold and 0.40 mV at typical, against one fixed comparator offset in the model.
 
 The differences span 0.16, 0.13 and 0.06 LSB over the six carries at typical, slow_cold and fast_hot. One offset at each corner that splits them would leave at most 0.08 LSB, so the model could meet the row with a fixed in-core offset (the static residue less a mean in-core threshold) taken from a block bench at the same corner, with little margin at typical. A threshold for each code state from the same kind of staircase deck would remove the rest. Neither was added, because the model's parameters are set in scripts/model.py. Its comparator offset is also coarse, because the bisection in its comparator deck runs 9 steps over 80 mV and ends on a 0.16 mV bracket (0.05 LSB), and that deck holds its step to 50 ps rather than 20 ps.
+
+CI time and the converter runs
+------------------------------
+
+CI took 46.5 minutes at the landing before this change, against the 30 minutes we aim at. Most of it was four transistor runs of 16 to 20 minutes each, started late or run twice.
+
+- model_agree converted the 16 DC inputs with the transistors again at each corner. adc_dc now converts them with the transistors and then with the model at the same corner, and prints code_error_lsb and code_diff_lsb from one run.
+- adc_dc split into four decks of four inputs, run side by side with one ngspice thread each. Every deck but the first converts the input before its first one as a lead conversion that is not read, so each input follows the same conversion as in one deck of all 16. At slow_cold one deck of 16 took 20.4 minutes (`signoff sim` on a loaded machine). At fast_hot the four decks took 5.6 minutes together, and on a fresh clone `make sim` (typical) took 5 min 18 s. The split costs about a fifth more CPU time for the lead conversions.
+- adc_power ran its core deck (4.2 minutes at typical) and then the gate-level logic under trap (7.3 minutes) and gear (7.0 minutes) one after the other. The two logic runs are independent and now run side by side.
+- The bridge fault reran the 30 mismatch samples of dnl at each corner. It now aims at dnl_nominal, one model run with nominal capacitors and comparator a corner, which sees the same systematic error (1.11 LSB with the fault at typical, 0.19 LSB without it at fast_hot).
+- kick_spread and model_transitions each ran a staircase of the core. core_thresholds runs one staircase over the union of their code states and prints both figures.
+- signoff/dac.toml and signoff/kolsar.toml run side by side in `make check`, since the drawn core's checks are short and mostly on one thread.
+
+Walk edges of the staircase deck
+--------------------------------
+
+The first run of core_thresholds, with seven code states in one staircase, stopped at typical (43.5 us) and at fast_hot (150 us) with a time step too small at node vref. Both stops were at a clk_cmp edge of a walk, where the deck had no breakpoints and the step could be 20 ns long going into the edge. The same deck cut to 60 us stopped at 43.5 us again. With breakpoints every 20 ps through every walk edge it passed but took 333 s, and with a 5 ns longest step 261 s. Breakpoints every 100 ps through the walk edges, with 20 ps kept at the deciding edges, passed in 200 s, and the deck now uses them (each of these runs is ngspice on the deck cut to 60 us, typical, extracted DAC core).
