@@ -23,6 +23,20 @@ xref_plate1 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.5
 xref_plate2 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xref_plate3 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
+* VREF DECOUPLING
+* The plates on vref take the comparator's kick through the vref pin's source impedance, so
+* the threshold moved with the code. PMOS in inversion (gate on vss, well and diffusions on
+* vref) rather than NMOS, because its gate leaks a sixth as much at fast_hot.
+* 9.62, 9.77 and 9.95 pF at vref = 1.0 V (slow_cold, typical, fast_hot), 0.11 uA of leakage at fast_hot
+xdec1 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec2 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec3 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec4 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec5 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec6 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec7 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xdec8 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+
 * RESET
 xreset top ref top_lsb vcm rst vdd vss top_switch
 

@@ -31,7 +31,7 @@ METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmet
 
 UNIT = 5.5          # cap_cmim unit, um
 # scripts/bridge_size.py on the extraction of this drawing (signoff extract signoff/dac.toml dac)
-BRIDGE = (5.72, 5.715)  # w, l
+BRIDGE = (5.725, 5.715)  # w, l
 PITCH = 10.0        # array site
 TRACK = 0.7         # metal2 to metal4 line pitch
 WIRE = 0.3
@@ -113,7 +113,8 @@ VSS_RAIL = (0.35, 1.25)
 N_TOP = 4.0
 CHANNEL = N_TOP + 1.4
 P_BOTTOM = CHANNEL + (len(TRACKS) - 1) * TRACK + 1.4
-ROW_HEIGHT = P_BOTTOM + 4.0 + 2.3
+P_BAND = 8.0        # the tallest PMOS, the plate up-driver
+ROW_HEIGHT = P_BOTTOM + P_BAND + 2.3
 VDD_RAIL = (ROW_HEIGHT - 1.25, ROW_HEIGHT - 0.35)
 
 
@@ -269,7 +270,7 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
         sheet.place(ntap, x, sum(VDD_RAIL) / 2 - 0.39)
         x += 6.0
     sheet.box("nwell", 0.0, P_BOTTOM - 0.6, right_edge, ROW_HEIGHT)
-    sheet.box("psd", 0.0, P_BOTTOM - 0.4, right_edge, P_BOTTOM + 4.4)
+    sheet.box("psd", 0.0, P_BOTTOM - 0.4, right_edge, P_BOTTOM + P_BAND + 0.4)
     return sheet, right_edge, extents, pin_x
 
 
@@ -303,7 +304,7 @@ def plate_switch(name, track_input, bit="bit"):
         (pmos("dn2", "up", "down"), nmos("vss", "up", "down")),
         (pmos("vdd", "down", "down_b", w=0.15, l=0.5), nmos("vss", "down", "down_b")),
         (pmos(vs, "pass_p", "bp", w=2, l=0.26), nmos(vs, "pass_n", "bp", w=2, l=0.26)),
-        (pmos("vref", "up_b", "bp", w=4), nmos("vss", "down", "bp", w=2)),
+        (pmos("vref", "up_b", "bp", w=8), nmos("vss", "down", "bp", w=2)),
     ]
     shared = ["vref", "sample"] + (["vs"] if track_input else [])
     return switch_cell(name, columns, shared, pins=["bp"], width=50.0)
@@ -337,6 +338,61 @@ def reset_switch():
 def reference_plate():
     columns = [(None, nmos("vss", "vdd", "ref_plate", w=2)) for _ in range(3)]
     return switch_cell("ref_plate", columns, pins=["ref_plate"], width=PITCH)
+
+
+# VREF DECOUPLING
+# Two rows of PMOS gates over vref, gates joined across the middle to vss. The source and
+# drain strips of both rows rise on metal2 to a vref strap at the top, and the n-well ties
+# sit in the gaps between the columns, each tied to the strip beside it.
+
+DECAP = (10.0, 10.0)    # w, l
+DECAP_COLUMNS = 4
+DECAP_PITCH = 13.1
+DECAP_ROWS = (2.0, 14.4)     # bottoms of the two device rows
+DECAP_GATE_Y = 13.2
+DECAP_STRAP = 24.9
+
+
+def vref_decap():
+    sheet = Sheet("vref_decap")
+    device = kit_cell("pmos", w=f"{DECAP[0]}u", l=f"{DECAP[1]}u", ng=1)
+    ntap = kit_cell("ntap1", w="1u", l="0.78u")
+    active = active_box(device)
+    strips = (0.15, active.width() - 0.15)
+    width = (DECAP_COLUMNS - 1) * DECAP_PITCH + active.width()
+    for column in range(DECAP_COLUMNS):
+        x = column * DECAP_PITCH
+        for bottom in DECAP_ROWS:
+            sheet.place(device, x, bottom)
+
+        # GATES
+        poly = (x + (active.width() - DECAP[1]) / 2, x + (active.width() + DECAP[1]) / 2)
+        sheet.box("poly", poly[0], DECAP_ROWS[0] + DECAP[0], poly[1], DECAP_ROWS[1])
+        contact = poly[0] + 0.3
+        while contact < poly[1] - 0.3:
+            sheet.square("cont", contact, DECAP_GATE_Y, 0.16)
+            contact += 0.5
+
+        # SOURCE AND DRAIN
+        for strip in strips:
+            sheet.vline("metal2", x + strip, DECAP_ROWS[0] + DECAP[0] / 2 - 0.2, DECAP_STRAP + 0.2)
+            for bottom in DECAP_ROWS:
+                sheet.via("metal1", x + strip, bottom + DECAP[0] / 2)
+            sheet.via("metal1", x + strip, DECAP_STRAP)
+
+        # WELL TIES
+        if column < DECAP_COLUMNS - 1:
+            gap = x + (active.width() + DECAP_PITCH) / 2
+            for bottom in DECAP_ROWS:
+                middle = bottom + DECAP[0] / 2
+                sheet.place(ntap, gap - 0.5, middle - 0.39)
+                sheet.hline("metal1", x + strips[1] - 0.08, gap, middle)
+
+    sheet.hline("metal1", 0.0, width + 1.4, DECAP_GATE_Y)
+    sheet.vline("metal1", width + 1.25, VSS_RAIL[0], DECAP_GATE_Y + 0.15)
+    sheet.hline("metal1", 0.0, width, DECAP_STRAP)
+    sheet.box("nwell", -0.31, DECAP_ROWS[0] - 0.31, width + 0.31, DECAP_ROWS[1] + DECAP[0] + 0.31)
+    return sheet, width + 1.4
 
 
 # CAPACITOR ARRAY
@@ -441,6 +497,8 @@ def capacitor_array(sheet, x0, y0):
 BITS = ["d7", "d6", "d5", "d4", "cs", "d3", "d2", "d1", "d0"]
 SWITCH_ROWS = [["top_switch", "d7", "d6", "d5"], ["d4", "cs", "d3"], ["d2", "d1", "d0", "ref_plate"]]
 JOINED = {"vss": 1.0, "vdd": 2.0, "vref": 3.0, "sample": 4.0, "vs": 5.0}     # straps left of the rows
+DECAP_ROW = 1
+DECAP_GAP = 3.3
 PLATES = {"d7": "bm3", "d6": "bm2", "d5": "bm1", "d4": "bm0", "cs": "bs",
           "d3": "bl3", "d2": "bl2", "d1": "bl1", "d0": "bl0"}
 
@@ -470,6 +528,14 @@ def draw():
                 low, high = extents["bit"]
                 core.label("metal3", name, x + (low + high) / 2, y + track_y("bit"))
             x += width
+        if index == DECAP_ROW:
+            # right of the middle row, clear of its n-well on vdd
+            decap, decap_width = vref_decap()
+            left = x + DECAP_GAP
+            core.place(decap.cell, left, y)
+            core.hline("metal3", x - 0.5, left + 0.35, y + track_y("vref"))
+            core.via("metal2", left + 0.15, y + track_y("vref"))
+            core.box("metal1", x, y + VSS_RAIL[0], left + decap_width, y + VSS_RAIL[1])
         start = first if index else cells["top_switch"][1]
         for net in ("vref", "sample", "vs")[:3 if index < 2 else 2]:
             core.hline("metal3", -JOINED[net] - 0.5, start + 0.5, y + track_y(net))
