@@ -558,3 +558,80 @@ The runs are build/runs/trans_typical, trans_slow_cold and trans_fast_hot (`sign
 - The code-dependent threshold above, which spans 0.46 mV (0.13 LSB) over the six states at slow_cold and 0.40 mV at typical, against one fixed comparator offset in the model.
 
 The differences span 0.16, 0.13 and 0.06 LSB over the six carries at typical, slow_cold and fast_hot. One offset at each corner that splits them would leave at most 0.08 LSB, so the model could meet the row with a fixed in-core offset (the static residue less a mean in-core threshold) taken from a block bench at the same corner, with little margin at typical. A threshold for each code state from the same kind of staircase deck would remove the rest. Neither was added, because the model's parameters are set in scripts/model.py. Its comparator offset is also coarse, because the bisection in its comparator deck runs 9 steps over 80 mV and ends on a 0.16 mV bracket (0.05 LSB), and that deck holds its step to 50 ps rather than 20 ps.
+
+Kick through the vref path
+--------------------------
+
+On the extracted core the comparator's threshold moved with the code state. At typical it was -0.07 mV at trial 16, with few MSB plates on vref, and +0.54 mV at trial 240, with most of them on vref. That is a spread of 0.19 LSB, against the 0.1 LSB of kick_spread. The comparator's turn-on kick reaches top through the plates and their drivers. A plate on vref sits behind the 4 um by 0.13 um PMOS up-driver of dac_switch (xup) and the 100 Ohm source of the vref pin, a plate on vss behind the 2 um NMOS down-driver (xdown), and ref's plate behind three 2 um NMOS copies.
+
+Scratch runs of the staircase deck on the extracted core gave the spread for each change, at typical unless noted:
+
+=================================================  ==========
+Core                                               spread_lsb
+=================================================  ==========
+as drawn                                           0.189
+10 pF from the core's vref node to vss             0.101
+20 pF from the core's vref node to vss             0.102
+xup at 8 um                                        0.105
+xup at 8 um, slow_cold                             0.069
+xup at 8 um, fast_hot                              0.041
+xup at 8 um and 10 pF on vref                      0.006
+=================================================  ==========
+
+Neither change is enough alone, so the core now has both. xup is 8 um by 0.13 um, and about 10 pF of MOS gate sits on vref inside the dac subcircuit. The decoupling is made of PMOS with their gates on vss and their wells, sources and drains on vref, rather than NMOS with their gates on vref, because of gate leakage in sleep, when vref stays applied. A short ngspice AC and operating-point run of one 10 um by 10 um device at vref = 1.0 V gave:
+
+=====================================  =========  =========  =========  ==================
+Device                                 typical    slow_cold  fast_hot   Leakage, fast_hot
+=====================================  =========  =========  =========  ==================
+NMOS, gate on vref, channel on vss     1.25 pF    1.22 pF    1.28 pF    80 nA
+PMOS, gate on vss, channel on vref     1.22 pF    1.20 pF    1.24 pF    13.7 nA
+=====================================  =========  =========  =========  ==================
+
+Eight NMOS would have added 0.64 uA to a sleep current of 0.22 uA, against the 1 uA of sleep_current. The eight PMOS of circuits/dac.spice give 9.77, 9.62 and 9.95 pF at typical, slow_cold and fast_hot and leak 0.11 uA at fast_hot (0.03 uA at typical), from the same kind of run on all eight. These scratch decks were not kept.
+
+The doubled up-driver loads up_b with twice the gate, which delays the edge that releases the down driver. The break-before-make of dac_switch still holds. dac_transfer at fast_hot gave these gaps (schematic core, build/runs/bbm_fh_sch, and extracted core, build/runs/tr_fh):
+
+=================  =========  =========
+Gap                Schematic  Extracted
+=================  =========  =========
+hold to up         184 ps     211 ps
+hold to down       138 ps     285 ps
+up to down         33 ps      299 ps
+down to up         188 ps     711 ps
+track to up        124 ps     466 ps
+track to down      35 ps      109 ps
+=================  =========  =========
+
+At slow_cold on the extracted core (build/runs/tr_sc) the same gaps were 557, 795, 810, 1502, 1124 and 462 ps. Every gap is positive, so the drivers of the non-overlap logic were left as they were.
+
+In the layout every switch row's PMOS band is now 8 um tall, to hold xup, and the decoupling sits right of the middle row, so the core grew from 34,590 um2 to 38,074 um2 (210.2 um by 181.2 um). scripts/bridge_size.py on the new extraction gave a bridge of 5.725 um by 5.715 um, one grid step wider than before, and the bridge is drawn at that size. `signoff run signoff/dac.toml` ends SIGNOFF PASS, with bridge_error at 0.019 LSB and the layout fault top_lsb_beside_ref caught at 2.56 LSB. `make rules` finds no LU.b or wide-metal violation. The coupling of each switching net to top and ref, in fF (scripts/coupling_table.py on `signoff extract signoff/dac.toml dac`):
+
+=============  =====  =====  =======  =======
+Net            top    ref    top_lsb  top-ref
+=============  =====  =====  =======  =======
+rst            0.255  0.258  0.259    -0.003
+rst_b          0.483  0.485  0.161    -0.003
+sample         0.048  0.048  0.031    +0.000
+vs             0.049  0.049  0.023    +0.000
+vcm            0.130  0.130  1.067    -0.000
+vdd            0.463  0.433  0.360    +0.030
+vref           0.068  0.074  0.030    -0.005
+=============  =====  =====  =======  =======
+
+Only vdd changed. Its coupling rose by about 0.1 fF to each of top and ref with the taller rows, and its difference went from +0.017 to +0.030 fF (+0.0297), which is at the 0.03 fF that the balance of the core allows.
+
+Runs on the new core, each `signoff sim signoff/kolsar.toml` at one corner on the extracted core:
+
+===============  =========  ==============================================  ====================
+Bench            Corner     Figures                                         Run
+===============  =========  ==============================================  ====================
+core_thresholds  typical    spread_lsb 0.0043, transition_diff_lsb 0.017    build/runs/thr_tt
+dac_kick         typical    kick_errors 0, kick_lsb 0.0088                  build/runs/kick_tt
+dac_kick         fast_hot   kick_errors 0, kick_lsb 0.0027                  build/runs/kick_fh
+dac_decide       slow_cold  decide_ns 2.199                                 build/runs/decide_sc
+dac_transfer     fast_hot   transition_err_lsb 0.056, carry_dnl_lsb 0.013   build/runs/tr_fh
+dac_transfer     slow_cold  transition_err_lsb 0.020, carry_dnl_lsb -0.029  build/runs/tr_sc
+adc_sleep        fast_hot   sleep_ua 0.329 (ivref 0.109 uA)                 build/runs/sleep_fh
+===============  =========  ==============================================  ====================
+
+At typical core_thresholds read the thresholds at trials 16, 128, 240 and 254 as -0.083, -0.090, -0.076 and -0.078 mV, against -0.07 and +0.54 mV at trials 16 and 240 before. The sleep current rose by the decoupling's leakage, from 0.22 to 0.33 uA.

@@ -25,7 +25,7 @@ def union(boxes):
 
 
 def blocks(cell):
-    """The labelled blocks: LSB array, bridge, MSB array with Cr, plate switches and top_switch."""
+    """The labelled blocks: LSB array, bridge, MSB array with Cr, plate switches, top_switch and the decoupling."""
     boxes = instance_boxes(cell)
     units = [box for name, found in boxes.items() if name.startswith("cmim") for box in found]
     sizes = {}
@@ -46,6 +46,7 @@ def blocks(cell):
         ("bridge", bridge.enlarged(0.4, 0.4)),
         ("MSB array with Cr", db.DBox(bridge.right + 0.8 + pitch - bridge.width(), interior[0], array.right - pitch + 0.8, interior[1])),
         ("top_switch", union(boxes["top_switch"])),
+        ("vref decoupling", union(boxes["vref_decap"])),
     ] + [("plate switches" if index == 0 else "", row) for index, row in enumerate(switch_rows)]
 
 

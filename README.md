@@ -75,7 +75,7 @@ The datasheet is doc/datasheet.rst.
 
 ## Layout
 
-The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`. The core measures 204.5 um by 169.2 um (34,590 um2).
+The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`. The core measures 210.2 um by 181.2 um (38,074 um2).
 
 ![DAC core](doc/dac_layout.png)
 
@@ -85,8 +85,9 @@ The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit'
 - The bridge has a vss line on metal5 on each side, one towards the LSB units and one between its landing on top and the MSB units.
 - top_switch is drawn as two mirror halves about the inverter that makes rst_b, with ref's devices on the left and top's on the right. The top and ref lines share one channel track, and each descent lands at the mirror point of the other. The lsb reset device sits beside the inverter, and top_lsb's line runs from it to its own descent 12 um right of top's.
 - The channel of top_switch holds, from the PMOS side: vref, sample, vs, vss, top_lsb, vss, vcm, vss, top and ref, vss, rst_b, rst, vss. rst and rst_b are therefore an adjacent pair with vss between them and top or ref, every line that top and ref share a cell with has vss on each side, and sample and vs cross both halves alike.
-- The switches sit in three rows below the buses: top_switch with d7 to d5, d4 with the sample unit's switch and d3, and d2 to d0 with the reference-plate drivers. The rows are joined at their left ends, and the plate lines of the two lower rows rise to the buses on metal5.
-- The bridge is 5.72 um by 5.715 um, the size that scripts/bridge_size.py gives on the extraction, with no trim by hand. The script counts every capacitance from a bottom plate to top, ref and top_lsb, units and wiring alike, and the wiring between top_lsb and top.
+- The switches sit in three rows below the buses: top_switch with d7 to d5, d4 with the sample unit's switch and d3, and d2 to d0 with the reference-plate drivers. The rows are joined at their left ends, and the plate lines of the two lower rows rise to the buses on metal5. The PMOS band of every row is 8 um tall, the width of the plate up-driver.
+- The vref decoupling sits right of the middle row. It holds eight PMOS of 10 um by 10 um in two rows of four, with their wells, sources and drains on vref and their gates on vss. The gates of each column are joined across the middle of the block and strapped to the row's vss rail, and the sources and drains rise on metal2 to a vref strap at the top. The row's vref track continues into the block, and the n-well ties sit in the gaps between the columns.
+- The bridge is 5.725 um by 5.715 um, the size that scripts/bridge_size.py gives on the extraction, with no trim by hand. The script counts every capacitance from a bottom plate to top, ref and top_lsb, units and wiring alike, and the wiring between top_lsb and top.
 
 scripts/coupling_table.py sums the extraction's wiring from every net to top, ref and top_lsb; its table for this drawing is in doc/design_notes.rst. signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
 
