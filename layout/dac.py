@@ -341,9 +341,9 @@ def reference_plate():
 
 
 # VREF DECOUPLING
-# Two rows of PMOS gates over vref, gates joined across the middle to vss. The source and
-# drain strips of both rows rise on metal2 to a vref strap at the top, and the n-well ties
-# sit in the gaps between the columns, each tied to the strip beside it.
+# Two rows of PMOS with their channels on vref and their gates joined across the middle to
+# vss. The source and drain strips of both rows rise on metal2 to a vref strap at the top,
+# and the n-well ties sit in the gaps between the columns, each tied to the strip beside it.
 
 DECAP = (10.0, 10.0)    # w, l
 DECAP_COLUMNS = 4
