@@ -626,6 +626,7 @@ Runs on the new core, each `signoff sim signoff/kolsar.toml` at one corner on th
 Bench            Corner     Figures                                         Run
 ===============  =========  ==============================================  ====================
 core_thresholds  typical    spread_lsb 0.0043, transition_diff_lsb 0.017    build/runs/thr_tt
+core_thresholds  slow_cold  spread_lsb 0.0121, transition_diff_lsb 0.015    build/runs/thr_sc
 dac_kick         typical    kick_errors 0, kick_lsb 0.0088                  build/runs/kick_tt
 dac_kick         fast_hot   kick_errors 0, kick_lsb 0.0027                  build/runs/kick_fh
 dac_decide       slow_cold  decide_ns 2.199                                 build/runs/decide_sc
@@ -634,4 +635,6 @@ dac_transfer     slow_cold  transition_err_lsb 0.020, carry_dnl_lsb -0.029  buil
 adc_sleep        fast_hot   sleep_ua 0.329 (ivref 0.109 uA)                 build/runs/sleep_fh
 ===============  =========  ==============================================  ====================
 
-At typical core_thresholds read the thresholds at trials 16, 128, 240 and 254 as -0.083, -0.090, -0.076 and -0.078 mV, against -0.07 and +0.54 mV at trials 16 and 240 before. The sleep current rose by the decoupling's leakage, from 0.22 to 0.33 uA.
+At typical core_thresholds read the thresholds at trials 16, 128, 240 and 254 as -0.083, -0.090, -0.076 and -0.078 mV, against -0.07 and +0.54 mV at trials 16 and 240 before. The sleep current rose by the decoupling's leakage, from 0.22 to 0.33 uA. core_thresholds at fast_hot (build/runs/thr_fh) stopped with a time step too small at node vref at 64.5 us, at an edge of the walk, so kick_spread and model_transitions have no figure at fast_hot on this core.
+
+The model fault bridge_one_unit still applies to layout/dac.py. In a copy of the project with the patch applied, `signoff sim signoff/kolsar.toml model --corner typical --samples 0` gave dnl_lsb 1.108 against the 0.5 LSB of dnl_nominal, so the fault is caught there. The whole configuration was not run.
