@@ -540,16 +540,16 @@ model_transitions runs the staircase deck at trials 16, 32, 64, 128, 192 and 240
 
 The transition levels in LSB above each carry, transistor core (T) and model (M):
 
-=====  ==========  ==========  ==========  ==========  ==========  ==========
-Carry  typical T   typical M   slow_cold T slow_cold M fast_hot T  fast_hot M
-=====  ==========  ==========  ==========  ==========  ==========  ==========
-16     +0.167      +0.015      +0.116      -0.031      +0.227      +0.015
-32     +0.145      +0.009      +0.104      -0.037      +0.211      +0.009
-64     +0.128      +0.027      +0.102      -0.019      +0.218      +0.029
-128    +0.140      +0.050      +0.090      +0.000      +0.270      +0.050
-192    +0.090      +0.050      +0.060      +0.000      +0.250      +0.050
-240    +0.020      +0.030      +0.000      -0.020      +0.190      +0.030
-=====  ==========  ==========  ==========  ==========  ==========  ==========
+=====  ==========  ==========  ============  ============  ==========  ==========
+Carry  typical T   typical M   slow_cold T   slow_cold M   fast_hot T  fast_hot M
+=====  ==========  ==========  ============  ============  ==========  ==========
+16     +0.167      +0.015      +0.116        -0.031        +0.227      +0.015
+32     +0.145      +0.009      +0.104        -0.037        +0.211      +0.009
+64     +0.128      +0.027      +0.102        -0.019        +0.218      +0.029
+128    +0.140      +0.050      +0.090        +0.000        +0.270      +0.050
+192    +0.090      +0.050      +0.060        +0.000        +0.250      +0.050
+240    +0.020      +0.030      +0.000        -0.020        +0.190      +0.030
+=====  ==========  ==========  ============  ============  ==========  ==========
 
 transition_diff_lsb is 0.152 at typical, 0.147 at slow_cold and 0.221 at fast_hot.
 The runs are build/runs/trans_typical, trans_slow_cold and trans_fast_hot (`signoff sim`, extracted core). The row is missed at every corner. Two things in the core are not in the model:
