@@ -533,6 +533,8 @@ The run times are wall times of one thread on a machine shared with other runs. 
 
 The row is met at fast_hot and missed at typical by 0.066 LSB and at slow_cold by 0.052 LSB. The signs of the decisions alone show the miss at slow_cold: a residue of +0.445 mV at trial 240 was decided as a 0 and one of +0.362 mV at trial 16 as a 1, while the threshold at trial 16 is -0.02 mV from the fine staircase. At typical and slow_cold the threshold rises with the number of MSB plates on vref (model_transitions at slow_cold, in mV: -0.022, -0.005, +0.053, +0.142, +0.298 and +0.433 at trials 16, 32, 64, 128, 192 and 240). This agrees with the earlier finding that the comparator's turn-on kick reaches top through the plate drivers and the vref pin, whose source impedance top sees only through the plates on vref, while ref takes it through Cr behind its NMOS copies. To check that path, kick_spread's deck at typical (as signoff wrote it) was rerun with ngspice and 10 pF from the vref pin to ground, a bench part (build/runs/spread_vref10p_tt). The thresholds at trials 16, 128, 240 and 254 then read -0.067, +0.042, +0.238 and +0.186 mV, and the spread fell from 0.166 to 0.093 LSB. About half of the code dependence is the vref path's impedance, and the rest rises with the code as well. Nothing was changed in the circuits for it here.
 
+Superseded: these figures are from the core before it was balanced and before the plate up-driver and the vref decoupling changed (see Kick through the vref path and Thresholds in the finished core).
+
 Transition levels against the model
 -----------------------------------
 

@@ -8,6 +8,7 @@ from ngspice_run import MeasurementError
 BITS = 8
 CYCLE = 1e-6
 EDGE = 2e-9
+CLK_EDGE = 0.1e-9         # clk_cmp's edge from the logic's output buffer
 TRACK = 1e-6            # rst high before the sampling instant
 HOLD = 0.5e-6           # sampling instant to the first trial, when sample falls
 WINDOW = 5e-9           # fine-step window around each deciding clk_cmp edge
@@ -74,15 +75,15 @@ def levels(conversions):
     return changes
 
 
-def pwl(changes, high, low="0"):
-    """A PWL text with EDGE ramps, leaving out changes to the level already held."""
+def pwl(changes, high, low="0", edge=EDGE):
+    """A PWL text with ramps of the given edge, leaving out changes to the level already held."""
     points = [f"0 {low}"]
     held = 0
     for time, level in changes:
         if level == held:
             continue
         before, after = (low, high) if level else (high, low)
-        points += [f"{time * 1e6:.4f}u {before}", f"{(time + EDGE) * 1e6:.4f}u {after}"]
+        points += [f"{time * 1e6:.5f}u {before}", f"{(time + edge) * 1e6:.5f}u {after}"]
         held = level
     if len(points) == 1:
         points.append(f"1u {low}")
@@ -104,7 +105,8 @@ def deck(title, states, offsets=OFFSETS, includes=(), walk_step=WALK_STEP):
               "* Typed out by scripts/thresholds.py. Each conversion tracks for 1 us, samples when rst falls and walks",
               "* its trial codes at 1 us cycles, every earlier decision set towards the state that it decides."]
     for line in LINES:
-        lines.append(wrapped(f"v{line}", f"{line}_source 0", pwl(changes[line], "{vdd}")))
+        edge = CLK_EDGE if line == "clk" else EDGE
+        lines.append(wrapped(f"v{line}", f"{line}_source 0", pwl(changes[line], "{vdd}", edge=edge)))
     lines += ["ven en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})",
               "rsample sample_source sample 100", "rrst rst_source rst 100", "rclk clk_source clk_cmp 100",
               "ren en_source cmp_en 100"]
