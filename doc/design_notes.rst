@@ -657,3 +657,26 @@ adc_sleep        fast_hot   sleep_ua 0.329 (ivref 0.109 uA)                 buil
 At typical core_thresholds read the thresholds at trials 16, 128, 240 and 254 as -0.083, -0.090, -0.076 and -0.078 mV, against -0.07 and +0.54 mV at trials 16 and 240 before. The sleep current rose by the decoupling's leakage, from 0.22 to 0.33 uA. core_thresholds at fast_hot (build/runs/thr_fh) stopped with a time step too small at node vref at 64.5 us, at an edge of the walk, so kick_spread and model_transitions have no figure at fast_hot on this core.
 
 The model fault bridge_one_unit still applies to layout/dac.py. In a copy of the project with the patch applied, `signoff sim signoff/kolsar.toml model --corner typical --samples 0` gave dnl_lsb 1.108 against the 0.5 LSB of dnl_nominal, so the fault is caught there. The whole configuration was not run.
+
+Thresholds in the finished core
+-------------------------------
+
+core_thresholds on the core with the balanced drawing, the doubled up-driver and the vref decoupling, `signoff sim` one corner at a time (extracted DAC core, schematic comparator, sample_switch and vcm_gen):
+
+===========  ==========  ===================  ==========================================
+Corner       spread_lsb  transition_diff_lsb  In-core threshold, trials 16 to 254 (mV)
+===========  ==========  ===================  ==========================================
+typical      0.004       0.017                -0.083 to -0.076
+slow_cold    0.012       0.015                (build/runs/thr_sc)
+fast_hot     0.027       0.109                -0.196 to -0.284
+===========  ==========  ===================  ==========================================
+
+The typical and slow_cold runs are build/runs/thr_tt and thr_sc of the worktree that made the driver change, the fast_hot run is build/runs/ct3_fh. kick_spread is met at every corner. model_transitions is met at typical and slow_cold and missed at fast_hot by 0.009 LSB.
+
+At fast_hot the threshold inside the core sits 0.20 to 0.30 mV below the comparator's own threshold (-0.01 mV in the model's comparator deck), at every carry, and the model carries the comparator's own. Three attempts bear on it:
+
+- The balanced drawing took the static residue of about +0.5 mV out, and brought fast_hot from 0.221 to 0.091 LSB (build/runs/ct2), while typical and slow_cold stayed at 0.140 and 0.120.
+- The doubled up-driver and the vref decoupling took the code dependence out at typical and slow_cold (0.017 and 0.015) and left fast_hot at 0.109, with the threshold at trial 240 moving from -0.146 to -0.276 mV.
+- A 0.1 ns clk_cmp edge in the staircase, as the model's comparator deck uses, in place of 2 ns, gave 0.115 at fast_hot (build/runs/ct4_fast_hot), so the edge rate is not the cause, and the staircase keeps 2 ns as dac_kick does.
+
+The model's comparator deck at fast_hot gave the same threshold within 20 uV at a common mode of 0.48, 0.492 and 0.5 V, so vcm_gen's level (0.492 V at fast_hot in adc_dc) is not the cause either. Since the threshold in the core at fast_hot hardly moves with the code (spread 0.027 LSB), one in-core offset taken from a block bench of the comparator on the DAC core's impedances at the same corner would bring the model within about 0.04 LSB. That bench is not built yet, and the row stands in signoff/pending.
