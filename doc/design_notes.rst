@@ -666,8 +666,8 @@ core_thresholds on the core with the balanced drawing, the doubled up-driver and
 ===========  ==========  ===================  ==========================================
 Corner       spread_lsb  transition_diff_lsb  In-core threshold, trials 16 to 254 (mV)
 ===========  ==========  ===================  ==========================================
-typical      0.004       0.017                -0.083 to -0.076
-slow_cold    0.012       0.015                (build/runs/thr_sc)
+typical      0.004       0.017                -0.090 to -0.072
+slow_cold    0.012       0.015                -0.042 to -0.002
 fast_hot     0.027       0.109                -0.196 to -0.284
 ===========  ==========  ===================  ==========================================
 
