@@ -161,8 +161,8 @@ The converter with its drawn DAC core, model, logic flow and datasheet was read 
      - A metal4 vss sheet under each strap between the rows, metal5 vss lines on both sides of the bridge, and top_lsb between vss lines. bl2 to top is now 0.000 fF and vs to top_lsb 0.023 fF. scripts/bridge_size.py counts every coupling from a bottom plate to top, ref and top_lsb, and the bridge is its size with no hand trim.
      - bridge_error in signoff/dac.toml (-0.004, +0.012 and -0.023 LSB in the runs of the design notes).
    * - The model was compared with the transistors only on code centres, and carried one fixed threshold, while the threshold in the core moved with the code state. Thresholds were also set by the simulator's time step.
-     - THRESHOLD_FIX
-     - THRESHOLD_RUNS
+     - Every bench that resolves a threshold holds the step to 20 ps through each decision with breakpoints (a 10 ps run moved no figure by a tenth of its limit). core_thresholds takes the in-core threshold at seven code states from one staircase run a corner and the transition levels at the six major carries as T = vin + (r - theta)/a, and the model gives its own from its equations. The threshold's code dependence was the comparator's kick through the plate up-drivers and the vref source, so the up-driver is now 8 um and the core holds 10 pF on vref. kick_spread is met at every corner. model_transitions is met at typical and slow_cold and missed at fast_hot by 0.009 LSB, where the threshold in the core sits 0.2 to 0.3 mV from the comparator's own; it stands in signoff/pending with three attempts.
+     - kick_spread and model_transitions (core_thresholds) and kick_decisions at every corner in CI, the half-step pairs in the design notes.
    * - The comparator's noise estimate summed the input pairs only.
      - The second stage is held at its release point and its noise is referred to the input through the first stage's gain, measured in the same run. cmp_noise is written from the model's comparator deck, so both use one estimate. The model's deck also holds its step to 0.02 ns and bisects the threshold to 20 uV.
      - comparator_noise and sndr_stretch in CI.
