@@ -137,6 +137,8 @@ Each analog block draws its vdd and vref through a zero-volt source of its own i
 
 ## Corner crossings
 
+The crossings below were run on the DAC core before it was balanced, before the plate up-driver grew to 8 um and the core took its vref decoupling, and with dac_kick and dac_decide at trtol=1 rather than with the step held through each decision. They have not been run again on the core as it is now, and the new benches (core_thresholds, lsb_dip) have not been run at the crossings.
+
 `make crossings` ran each block's shortest bench once at the crossings with the resized comparator, at the commit "Merge the comparator resized for its offset, and take the sndr and kick_decisions rows off the pending list" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). dac_kick and dac_decide were then run again at the commit of the results above, once their decks set trtol=1 (`signoff sim -j 3 signoff/crossings/kolsar.toml dac_kick dac_decide --corner ff_low_hot,slow_cold_bcs,fast_hot_wcs`), and their rows below are from that run. The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
 
 | Bench | ff_low_hot | slow_cold_bcs | fast_hot_wcs |
