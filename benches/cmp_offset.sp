@@ -15,9 +15,10 @@ cinp inp 0 0.8p
 cinn inn 0 0.8p
 
 * CLOCK AND ENABLE
-* en wakes the comparator from its cleared state, then clk fires once
-vclk clk_src 0 pwl(0 0 100n 0 102n {vdd})
-ven en_src 0 pwl(0 0 20n 0 22n {vdd})
+* en wakes the comparator from its cleared state, then clk fires once. The inputs start at
+* their levels, so the clock need not wait for them.
+vclk clk_src 0 pwl(0 0 10n 0 12n {vdd})
+ven en_src 0 pwl(0 0 2n 0 4n {vdd})
 rclk clk_src clk 100
 ren en_src en 100
 
@@ -25,7 +26,7 @@ ren en_src en 100
 xdut inp inn clk en out vdd 0 comparator
 cload out 0 10f
 
-.tran 0.1n 150n
+.tran 0.1n 20n
 
 .control
 save v(out)
@@ -42,7 +43,7 @@ repeat 11
   alterparam vdiff = $middle
   reset
   run
-  meas tran v_end find v(out) at=145n > /dev/null
+  meas tran v_end find v(out) at=19n > /dev/null
   if v_end gt $trip
     set high = $middle
   else

@@ -567,7 +567,8 @@ CI time and the converter runs
 CI took 46.5 minutes at the landing before this change, against the 30 minutes we aim at. Most of it was four transistor runs of 16 to 20 minutes each, started late or run twice.
 
 - model_agree converted the 16 DC inputs with the transistors again at each corner. adc_dc now converts them with the transistors and then with the model at the same corner, and prints code_error_lsb and code_diff_lsb from one run.
-- adc_dc split into four decks of four inputs, run side by side with one ngspice thread each. Every deck but the first converts the input before its first one as a lead conversion that is not read, so each input follows the same conversion as in one deck of all 16. At slow_cold one deck of 16 took 20.4 minutes (`signoff sim` on a loaded machine). At fast_hot the four decks took 5.6 minutes together, and on a fresh clone `make sim` (typical) took 5 min 18 s. The split costs about a fifth more CPU time for the lead conversions.
+- adc_dc split into four decks of four inputs, run side by side with one ngspice thread each, each woken from sleep before its first input. At slow_cold one deck of 16 took 20.4 minutes (`signoff sim` on a loaded machine). At fast_hot four decks, each with a lead conversion of the input before its first one, took 5.6 minutes together, and on a fresh clone `make sim` (typical) took 5 min 18 s. The first CI run with the new benches took over 30 minutes, so the lead conversions, a fifth of adc_dc's CPU time, were dropped: four of the 16 inputs (codes 2, 69, 136 and 203) are now the first conversion after a wake rather than after the input before them.
+- adc_wake converts its three codes in three decks side by side, each woken from sleep once, where one deck slept and woke three times in a row. In the first CI run of these benches the one deck took 11 to 12 minutes a corner.
 - adc_power ran its core deck (4.2 minutes at typical) and then the gate-level logic under trap (7.3 minutes) and gear (7.0 minutes) one after the other. The two logic runs are independent and now run side by side.
 - The bridge fault reran the 30 mismatch samples of dnl at each corner. It now aims at dnl_nominal, one model run with nominal capacitors and comparator a corner, which sees the same systematic error (1.11 LSB with the fault at typical, 0.19 LSB without it at fast_hot).
 - kick_spread and model_transitions each ran a staircase of the core. core_thresholds runs one staircase over the union of their code states and prints both figures.

@@ -1,49 +1,24 @@
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model
 import write_adc_decks
-from conversions import conversions, ideal_code, read_table, summary
-from ngspice_run import MeasurementError, needed, printed_values, run_deck
-
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from conversions import conversions, ideal_code, summary
+from ngspice_run import MeasurementError, needed, printed_values
 
 
 def transistors(settings, root):
-    """The 16 DC inputs converted by the transistor core with co-simulated logic.
-
-    The inputs run in four decks side by side, one ngspice thread each. Every deck but the
-    first converts the input before its first one as a lead, so that each input follows
-    the same conversion as in one deck of all 16.
-    """
-    folder = settings["folder"]
-    kit_cells = Path(settings["pdk_root"], KIT_CELLS)
-    for path in (root / write_adc_decks.COSIM_MODEL, kit_cells):
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-    write_adc_decks.cosim_include(root, folder)
+    """The 16 DC inputs converted by the transistor core with co-simulated logic, in four decks side by side."""
     parts = write_adc_decks.adc_dc_parts()
-
-    def convert(number):
-        codes, lead = parts[number]
-        name = f"adc_dc_{number + 1}"
-        deck = write_adc_decks.adc_dc(codes, f"{name}.txt", lead)
-        deck = write_adc_decks.with_run_files(deck, settings["header"], kit_cells, settings["netlist"], root)
-        log = run_deck(deck, folder, name)
-        results = conversions(read_table(folder / f"{name}.txt"), settings["vdd"])
-        expected = len(codes) + (lead is not None)
-        if len(results) != expected:
-            raise MeasurementError(f"{name}: {len(results)} conversions finished, {expected} expected")
-        extremes = needed(printed_values(log), ["top_lsb_min_v", "top_lsb_max_v"], name)
-        return results[len(results) - len(codes):], extremes
-
-    with ThreadPoolExecutor(len(parts)) as pool:
-        runs = [pool.submit(convert, number) for number in range(len(parts))]
+    decks = [(f"adc_dc_{number + 1}", write_adc_decks.adc_dc(codes, f"adc_dc_{number + 1}.txt"))
+             for number, codes in enumerate(parts)]
     results, lows, highs = [], [], []
-    for run in runs:
-        part, (low, high) = run.result()
+    for codes, (name, _), (table, log) in zip(parts, decks, write_adc_decks.convert(settings, root, decks)):
+        part = conversions(table, settings["vdd"])
+        if len(part) != len(codes):
+            raise MeasurementError(f"{name}: {len(part)} conversions finished, {len(codes)} expected")
+        low, high = needed(printed_values(log), ["top_lsb_min_v", "top_lsb_max_v"], name)
         results += part
         lows.append(low)
         highs.append(high)

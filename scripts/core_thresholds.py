@@ -1,6 +1,7 @@
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,8 @@ from ngspice_run import MeasurementError, run_deck
 
 CARRIES = (16, 32, 64, 128, 192, 240)   # trials that decide the major carries 15/16 to 239/240
 STATES = tuple(sorted(set(CARRIES) | set(thresholds.STATES)))
+# Three staircases of about equal length, run side by side, one ngspice thread each
+GROUPS = ((128, 254), (16, 240), (32, 64, 192))
 MODEL_SPAN = 1.5        # LSB either side of each carry
 MODEL_STEP = 0.002      # LSB
 TITLE = "KOLSAR core_thresholds: in-core threshold and residue at the spread states and the major carries, DAC core and comparator"
@@ -18,12 +21,20 @@ TITLE = "KOLSAR core_thresholds: in-core threshold and residue at the spread sta
 
 # TRANSISTORS
 def transistor_states(settings):
-    """Threshold, attenuation and transition level of every state, from one staircase run of the core."""
-    text = thresholds.deck(TITLE, STATES, includes=(settings["header"], settings["netlist"]))
-    results = thresholds.by_state(thresholds.read_decisions(run_deck(text, settings["folder"], "staircase")))
+    """Threshold, attenuation and transition level of every state, from staircase runs of the core."""
+    def staircase(number):
+        text = thresholds.deck(TITLE, GROUPS[number], includes=(settings["header"], settings["netlist"]))
+        log = run_deck(text, settings["folder"], f"staircase_{number + 1}")
+        return thresholds.by_state(thresholds.read_decisions(log))
+
+    with ThreadPoolExecutor(len(GROUPS)) as pool:
+        runs = [pool.submit(staircase, number) for number in range(len(GROUPS))]
+    results = {}
+    for run in runs:
+        results.update(run.result())
     missing = [state for state in STATES if state not in results]
     if missing:
-        raise MeasurementError(f"the transistor run has no decisions at trial {missing}")
+        raise MeasurementError(f"the transistor runs have no decisions at trial {missing}")
     wrong = [state for state in CARRIES if results[state]["conflicts"]]
     if wrong:
         raise MeasurementError(f"decisions at trial {wrong} disagree with the threshold from the differential")

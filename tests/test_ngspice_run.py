@@ -54,7 +54,7 @@ def test_run_deck_fails_on_an_error(tmp_path):
 
 
 def test_run_files_replace_each_include_once():
-    deck = write_adc_decks.adc_wake()
+    deck = write_adc_decks.adc_wake(136, "adc_wake_136.txt")
     replaced = write_adc_decks.with_run_files(deck, "/run/header.sp", "/kit/cells.spice", "/run/cells.spice", "/root")
     assert "$ROOT" not in replaced
     assert '.include "/run/header.sp"' in replaced and '.include "sar_logic_cosim.spice"' in replaced
@@ -80,20 +80,27 @@ def test_cosim_include_links_the_model(tmp_path):
         write_adc_decks.cosim_include(fake_root, folder)
 
 
-def test_adc_dc_parts_keep_each_input_after_its_neighbour():
+def test_adc_dc_parts_keep_the_codes_in_order():
     parts = write_adc_decks.adc_dc_parts()
-    assert [code for codes, _ in parts for code in codes] == write_adc_decks.CODES
-    assert parts[0][1] is None
-    for (before, _), (codes, lead) in zip(parts, parts[1:]):
-        assert lead == before[-1]
+    assert [code for codes in parts for code in codes] == write_adc_decks.CODES
+    assert [len(codes) for codes in parts] == [4, 4, 4, 4]
     with pytest.raises(ValueError):
         write_adc_decks.adc_dc_parts(parts=3)
 
 
-def test_adc_dc_deck_converts_the_lead_first():
-    deck = write_adc_decks.adc_dc([52, 69], "part.txt", lead=35)
+def test_adc_dc_deck_converts_its_codes_in_order():
+    deck = write_adc_decks.adc_dc([35, 52, 69], "part.txt")
     source = next(line for line in deck.splitlines() if line.startswith("vin "))
     assert source.index("35.5*vref") < source.index("52.5*vref") < source.index("69.5*vref")
     assert "wrdata part.txt" in deck
     stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
     assert stop == pytest.approx(write_adc_decks.WAKE + write_adc_decks.SAMPLE_DELAY + 2 * 10e-6 + 9.5e-6)
+
+
+def test_adc_wake_deck_wakes_once_for_its_code():
+    deck = write_adc_decks.adc_wake(253, "wake.txt", sleep=4e-6)
+    enable = next(line for line in deck.splitlines() if line.startswith("ven "))
+    assert enable == "ven en_source 0 pwl(0 0 4e-06 0 4.002e-06 {vdd})"
+    assert "vin vin_source 0 {253.5*vref/256}" in deck
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(4e-6 + write_adc_decks.SAMPLE_DELAY + 9.5e-6)

@@ -194,6 +194,8 @@ def test_bench_without_the_signoff_environment_fails(monkeypatch, capsys):
 
 
 def test_staircase_covers_the_carries_and_the_spread_states():
+    groups = [state for group in core_thresholds.GROUPS for state in group]
+    assert sorted(groups) == list(core_thresholds.STATES)
     assert set(core_thresholds.CARRIES) <= set(core_thresholds.STATES)
     assert set(thresholds.STATES) <= set(core_thresholds.STATES)
     assert list(core_thresholds.STATES) == sorted(set(core_thresholds.STATES))
