@@ -148,39 +148,39 @@ Every figure below comes from the CI run of the commit named in the README's res
      - LSB
      - transistors (adc_wake)
    * - DNL, worst of 30
-     - 0.24
      - 0.27
-     - 0.26
+     - 0.27
+     - 0.29
      - LSB
      - model
    * - Endpoint INL, worst of 30
-     - 0.25
+     - 0.23
      - 0.21
      - 0.25
      - LSB
      - model
    * - SNDR, sine at -0.3 dBFS, lowest of 30
-     - 48.6
+     - 48.5
      - 48.9
-     - 48.2
+     - 48.0
      - dB
      - model
    * - ENOB, lowest of 30
-     - 7.78
+     - 7.76
      - 7.83
-     - 7.71
+     - 7.68
      - bit
      - model
    * - Offset, range over 30 samples
      - -2.9 to 1.9
      - -3.6 to 1.8
-     - -2.0 to 2.4
+     - -2.0 to 2.5
      - LSB
      - model
    * - Gain error, range over 30 samples
-     - -0.11 to 0.16
      - -0.12 to 0.09
-     - -0.14 to 0.13
+     - -0.14 to 0.11
+     - -0.21 to 0.10
      - LSB
      - model
    * - Model against transistors, 16 inputs
@@ -191,7 +191,7 @@ Every figure below comes from the CI run of the commit named in the README's res
      - model and transistors
    * - Quarter-LSB decision time
      -
-     - 2.23
+     - 2.20
      -
      - ns
      - transistors (dac_decide)
@@ -201,10 +201,10 @@ Every figure below comes from the CI run of the commit named in the README's res
      - 3.7
      - mV
      - schematic comparator
-   * - Comparator noise, estimate from .noise
-     - 345
-     - 238
-     - 467
+   * - Comparator noise, estimate from .noise, input pairs and second stage
+     - 425
+     - 276
+     - 556
      - uV rms
      - schematic comparator
    * - kT/C noise of top against ref
@@ -214,13 +214,13 @@ Every figure below comes from the CI run of the commit named in the README's res
      - uV rms
      - model
    * - Total power at 100 kS/s, logic included
-     - 2.25
+     - 2.29
      -
      -
      - uW
      - transistors (adc_power)
    * - Reference load, average
-     - 0.70
+     - 0.73
      -
      -
      - uA
@@ -228,19 +228,24 @@ Every figure below comes from the CI run of the commit named in the README's res
    * - Sleep current of the analog blocks
      -
      -
-     - 0.220
+     - 0.329
      - uA
      - transistors (adc_sleep)
    * - vcm against vref/2 at the first sampling instant after a wake
      - 5.5
-     - 3.8
-     - 7.4
+     - 3.9
+     - 7.5
      - mV
      - transistors (vcm_wake)
 
 The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's input-referred noise is an estimate from small-signal noise analyses, because ngspice has no periodic noise analysis and its devices make no noise in a transient. Each input pair is held halfway through its integration with the clock high, its noise referred to the input is integrated from 100 kHz to 1/(2T), where T is the time from the clock edge to its intermediate nodes at mid-supply, and the worse pair is taken. The second stage is held at the release point, where the first stage's nodes pass mid-supply, and its noise referred to a release device's gate is integrated up to 1/(2T2), where T2 runs from the release point until the latch nodes reach mid-supply. The first stage's gain to the release point, about 5, is measured in the same run from two decisions a quarter LSB either side of the threshold and refers the second stage to the input. The two stages add in power. cmp_noise runs this deck with nominal devices (the comparator noise row above). The model runs the same deck for each of its mismatch samples and adds the sample's own estimate to each decision, so the SNDR rows use that per-sample figure, which lies within a few percent of cmp_noise at each corner.
 
-The DAC core measures 204.5 um by 169.2 um (34,590 um2). The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
+The DAC core measures 210.2 um by 181.2 um (38,074 um2). The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
+
+Open rows
+---------
+
+One row of the project's own is not met, and it stands in signoff/pending. At fast_hot the transition levels of the transistor core at the major carries differ from the model's by up to 0.118 LSB against 0.1 LSB (model_transitions, 0.028 LSB at typical and 0.020 LSB at slow_cold), because the comparator's threshold inside the core sits 0.2 to 0.3 mV below its threshold alone, which the model uses. The stretch row for SNDR, which gates nothing, read 47.99 dB in one of the 30 samples at fast_hot against its 48 dB.
 
 Design budgets
 --------------

@@ -672,7 +672,7 @@ slow_cold    0.012       0.015                -0.042 to -0.002
 fast_hot     0.027       0.109                -0.196 to -0.284
 ===========  ==========  ===================  ==========================================
 
-The typical and slow_cold runs are build/runs/thr_tt and thr_sc of the worktree that made the driver change, the fast_hot run is build/runs/ct3_fh. kick_spread is met at every corner. model_transitions is met at typical and slow_cold and missed at fast_hot by 0.009 LSB.
+The typical and slow_cold runs are build/runs/thr_tt and thr_sc of the worktree that made the driver change, the fast_hot run is build/runs/ct3_fh, each one staircase of all seven states. With the states split over three staircases side by side, as core_thresholds now runs them, the CI run of the README's results read spread_lsb 0.009, 0.014 and 0.026 and transition_diff_lsb 0.028, 0.020 and 0.118 at typical, slow_cold and fast_hot. The split changes which conversion comes before each state, which moves the figures by up to 0.01 LSB. kick_spread is met at every corner. model_transitions is met at typical and slow_cold and missed at fast_hot by 0.009 LSB (one staircase) and 0.018 LSB (three).
 
 At fast_hot the threshold inside the core sits 0.20 to 0.30 mV below the comparator's own threshold (-0.01 mV in the model's comparator deck), at every carry, and the model carries the comparator's own. Three attempts bear on it:
 

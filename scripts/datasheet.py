@@ -75,8 +75,9 @@ def model_sample(folder):
 
 
 def model_samples(run, corner="typical"):
+    """The mismatch samples of a model run at one corner. The nominal run of dnl_nominal is no sample."""
     folders = sorted({path.parent for path in Path(run).rglob("model_codes.txt")
-                      if path.parent.name == corner or path.parent.name.startswith(f"{corner}_sample_")})
+                      if path.parent.name.startswith(f"{corner}_sample_")})
     if not folders:
         raise MeasurementError(f"{run} holds no model run at {corner}")
     return [model_sample(folder) for folder in folders]

@@ -46,9 +46,9 @@ def test_power_plot_needs_parts_that_add_up(tmp_path):
         datasheet.power_plot(figures, tmp_path / "power.png")
 
 
-def model_folder(tmp_path, printed_dnl):
+def model_folder(tmp_path, printed_dnl, name="typical_sample_1"):
     """An ideal 8-bit ramp of 70 hits a code and a sine after it."""
-    folder = tmp_path / "typical_sample_1"
+    folder = tmp_path / name
     folder.mkdir()
     step = 1 / 256 / 70
     ramp = -2 / 256 + step * np.arange(int(260 * 70))
@@ -83,3 +83,11 @@ def test_model_samples_keep_to_their_corner(tmp_path):
     assert len(datasheet.model_samples(tmp_path, "typical")) == 1
     with pytest.raises(MeasurementError):
         datasheet.model_samples(tmp_path, "slow_cold")
+
+
+def test_nominal_model_run_is_no_sample(tmp_path):
+    model_folder(tmp_path, 0.0, name="typical")
+    with pytest.raises(MeasurementError):
+        datasheet.model_samples(tmp_path, "typical")
+    model_folder(tmp_path, 0.0)
+    assert [sample["name"] for sample in datasheet.model_samples(tmp_path, "typical")] == ["typical_sample_1"]

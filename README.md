@@ -29,32 +29,38 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Record the operating point that failed at slow_cold" (2026-12-25). In the transistor benches the DAC core is its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Cut CI's time: adc_wake's three codes and core_thresholds' three staircases run side by side, adc_dc converts without lead conversions, and cmp_offset fires its clock once its inputs are set rather than after 100 ns" (2026-12-25). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 | transistors |
-| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 | transistors |
-| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.23 ns | | transistors |
-| DNL, worst of 30 (dnl) | at most 0.5 LSB | 0.24 | 0.27 | 0.26 | model |
-| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.25 | 0.21 | 0.25 | model |
-| SNDR at -0.3 dBFS, lowest of 30 (sndr, sndr_stretch) | at least 46 dB (48 stretch) | 48.6 dB | 48.9 dB | 48.2 dB | model |
-| Model against transistors, 16 inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | model and transistors |
-| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.25 uW | | | transistors |
-| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.220 uA | transistors |
+| 16 DC inputs, worst code error (dc_codes, dc_codes_typical) | at most 1 LSB | 0 | 0 | 0 | transistors, extracted DAC core |
+| First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 | transistors, extracted DAC core |
+| Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.20 ns | | transistors, extracted DAC core |
+| DNL, worst of 30 (dnl) | at most 0.5 LSB | 0.27 | 0.27 | 0.29 | model on the extracted DAC core |
+| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.23 | 0.21 | 0.25 | model on the extracted DAC core |
+| SNDR at -0.3 dBFS, lowest of 30 (sndr) | at least 46 dB | 48.5 dB | 48.9 dB | 48.0 dB | model on the extracted DAC core |
+| SNDR stretch (sndr_stretch) | at least 48 dB, gates nothing | met | met | 47.99 dB, missed | model on the extracted DAC core |
+| Model against transistors, 16 inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | model and transistors, extracted DAC core |
+| Total power at 100 kS/s (power_typical) | at most 5 uW | 2.29 uW | | | transistors, extracted DAC core |
+| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.329 uA | transistors, extracted DAC core |
 | Comparator offset before trim, sigma of 30 (comparator_offset_sigma) | reported | 3.4 mV | 4.0 mV | 3.7 mV | schematic comparator |
-| Comparator noise, estimate from .noise (comparator_noise) | reported | 345 uV | 238 uV | 467 uV | schematic comparator |
+| Comparator noise, estimate from .noise with the second stage (comparator_noise) | reported | 425 uV | 276 uV | 556 uV | schematic comparator |
 | Logic testbench failures and conversions checked (logic_failures, logic_checked) | 0, at least 256 | 0, 506 | | | model and RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL and gate-level netlist |
 | Routing violations (flow_route) | 0 | 0 | | | stock flow |
 | Setup and hold slack, slow Liberty corner (flow_setup_slow, flow_hold_slow) | at least 0 | 97.4 ns, 0.41 ns | | | stock flow |
 | Setup and hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 | 98.7 ns, 0.14 ns | | | stock flow |
-| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.001 | 0.007 | 0.011 | extracted layout |
-| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | 0 | 1 | transistors |
-| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.8 mV | 7.4 mV | transistors |
-| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0.0 | 0.1 | 0.0 | transistors |
+| Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.003 | 0.019 | 0.017 | extracted DAC core |
+| Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | 0 | 0 | transistors, extracted DAC core |
+| Spread of the comparator's threshold in the core over trials 16, 128, 240, 254 (kick_spread) | at most 0.1 LSB | 0.009 | 0.014 | 0.026 | transistors, extracted DAC core |
+| Transition levels at the major carries, transistors against the model (model_transitions) | at most 0.1 LSB | 0.028 | 0.020 | 0.118, missed | transistors and model, extracted DAC core |
+| Lowest top_lsb while it floats (top_lsb_min) | at least -0.28 V | -0.061 V | -0.060 V | -0.062 V | transistors, extracted DAC core |
+| Charge through top_lsb's reset NMOS while it floats (top_lsb_leak) | at most 0.02 LSB | 0.0027 | 0.0027 | 0.0089 | transistors, extracted DAC core |
+| DNL with nominal devices (dnl_nominal) | at most 0.5 LSB | 0.16 | 0.10 | 0.19 | model on the extracted DAC core |
+| vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.9 mV | 7.5 mV | transistors, extracted DAC core |
+| vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0.0 | 0.1 | 0.0 | transistors, extracted DAC core |
 
-The last four rows are the project's own, from the plan's budgets. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 34,165 um2, and its layout fault is caught. signoff/kolsar.toml catches its three planted faults. The run ended SIGNOFF PASS for signoff/dac.toml and SIGNOFF OPEN for signoff/kolsar.toml, where kick_decisions at fast_hot is the only row that failed, and it stands in `signoff/pending`. The datasheet and the rerun of dac_kick and dac_decide at the corner crossings were still listed there at that commit.
+The last nine rows are the project's own, from the plan's budgets. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 38,074 um2, and its layout fault is caught. signoff/kolsar.toml catches its three planted faults. The run ended SIGNOFF PASS for signoff/dac.toml and SIGNOFF OPEN for signoff/kolsar.toml, where model_transitions at fast_hot is the only row that failed, and it stands in `signoff/pending` with its attempts. The stretch row sndr_stretch, which gates nothing, missed 48 dB by 0.01 dB in one sample of 30 at fast_hot.
 
 ## Use
 
@@ -103,6 +109,12 @@ The model bench (scripts/model.py) sets the model up at the run's corner and mis
 
 It then converts a ramp of 70 samples a code from 2 LSB below zero to 2 LSB above full scale (code-density DNL and endpoint INL) and a coherent sine of 401 cycles in 4096 samples at -0.3 dBFS (SNDR and ENOB), and prints the offset and gain error as well. scripts/linearity.py holds the measurement, with its tests in tests/test_linearity.py. adc_dc (scripts/adc_dc.py) converts the 16 DC inputs with the transistor converter and then with the model at the same corner, without mismatch, and prints both code lists, the transistors' code error and the largest difference between the two.
 
+The row dnl_nominal runs the model once a corner with nominal capacitors and comparator. Code centres cannot show a disagreement under half an LSB, so core_thresholds (scripts/core_thresholds.py, with the staircase deck and its measurement in scripts/thresholds.py) holds the model to the transistors below that:
+
+- Three staircase decks of the extracted core, run side by side, walk each conversion through its earlier trials at the real cycle timing to one of seven code states (trials 16, 32, 64, 128, 192, 240 and 254) and decide four residues around the trial level there. The time step is held to 20 ps through each deciding clk_cmp edge by breakpoints.
+- The comparator's threshold in the core at each state is where the first stage's differential, read when its common mode passes vdd/2, is zero, bounded by the decisions. kick_spread is its spread over trials 16, 128, 240 and 254.
+- The transition level at each major carry is T = vin + (r - theta)/a, from the residue r before the carry's decision, the in-core threshold theta and the top plate's attenuation a. The model gives its own as the input where its code reaches the carry in a staircase of 0.002 LSB, without mismatch or noise. model_transitions is the worst difference.
+
 ## Logic
 
 benches/kolsar_logic_tb.sv is a self-checking testbench around the model. It converts every code centre, 200 random inputs and both ends of the range, sleeps and wakes with en rising at many phases of clk, and drops en in every cycle of a conversion. It checks each code, each done, the sleep levels, the timing of sample, rst and clk_cmp against the cycle table, and the first sampling instant after a wake. benches/sar_logic_reset_tb.sv holds en low, raises it and counts every output bit that is unknown from the first clock edge on, on the RTL and on the synthesised netlist with the kit's cell models. scripts/logic_bench.py runs both in Icarus as the bench `logic`.
@@ -122,18 +134,20 @@ flow/run.py runs the stock OpenROAD flow of the PDK's platform on sar_logic with
 
 Total power is measured at typical as the sum of two transistor runs at the same corner, because the converter with its gate-level logic stops in ngspice at a clock edge. The first run converts code 136 with the co-simulated logic and averages the current from vdd and from vref over two conversions at 100 kS/s, after one settling conversion. The logic's kit output buffers draw from their own supply, which is not counted. The second run is the synthesised logic on the kit's standard cells with a 2 fF wire estimate on every net, driven by the same clock instants with 0.5 ns edges, by the same enable and by the first run's comparator output, and loaded by copies of the core's input stages on their own supply. Its power, with what the clock and comparator sources deliver, is taken under trap and under gear (reltol=1e-4 and a 5 ns step), and the larger is added. Each logic run must return the first run's code.
 
-Each analog block draws its vdd and vref through a zero-volt source of its own in the first run, so the power is split by block as well.
+Each analog block draws its vdd and vref through a zero-volt source of its own in the first run, so the power is split by block as well. The dac's draw from vref rose from 0.145 to 0.177 uW with this change, of which the vref decoupling's leakage is about 0.03 uW at typical.
 
 | Part | uW |
 |---|---|
-| Logic on kit cells, trap (gear: 0.983) | 0.992 |
+| Logic on kit cells, trap (gear: 0.982) | 0.992 |
 | vcm_gen divider, from vref | 0.552 |
 | Comparator | 0.347 |
-| Plate drivers and top_switch, from vdd | 0.211 |
-| Capacitor array, from vref | 0.145 |
+| Plate drivers and top_switch, from vdd | 0.217 |
+| Capacitor array, plate drivers and vref decoupling, from vref | 0.177 |
 | Sample switch | 0.001 |
 | vcm_gen, from vdd | 0.000 |
-| Total | 2.247 |
+| Total | 2.285 |
+
+The two logic runs go side by side, one ngspice thread each, after the core run. The figures are from the CI run of the results above.
 
 ## Corner crossings
 
@@ -164,4 +178,4 @@ signoff's table labels every row of signoff/kolsar.toml as met or missed "on the
 
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, makes a virtual environment with the packages of requirements.txt (numpy, pytest, klayout, matplotlib), and runs `make check`. The run of the results above took 37 min 13 s of wall time on 8 cores. The spec checks took 1416 s and the planted faults 748 s. The longest simulations were model_agree at slow_cold (about 1030 s), adc_power at typical (about 1000 s), model_agree at typical (about 980 s) and adc_dc at slow_cold (about 960 s), each on one thread. The run is longer than the plan's 30 minutes because model_agree repeats a whole adc_dc conversion set at each corner.
+`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 26 min 8 s of wall time on 8 cores (1568 s). In signoff/kolsar.toml the spec checks took 1428 s and the planted faults 100 s, and signoff/dac.toml finished within that time. The three longest runs were adc_dc at slow_cold (761 s), adc_dc at typical (729 s) and adc_dc at fast_hot (709 s), each four ngspice threads side by side, and then adc_power at typical (648 s). Each wall time was read from the run folder's first and last file.
