@@ -167,8 +167,8 @@ The converter with its drawn DAC core, model, logic flow and datasheet was read 
      - The second stage is held at its release point and its noise is referred to the input through the first stage's gain, measured in the same run. cmp_noise is written from the model's comparator deck, so both use one estimate. The model's deck also holds its step to 0.02 ns and bisects the threshold to 20 uV.
      - comparator_noise and sndr_stretch in CI.
    * - CI took 46.5 minutes, because model_agree repeated adc_dc's transistor conversions at every corner.
-     - adc_dc converts the 16 inputs with the transistors and then with the model, in four decks side by side. model_agree is gone. adc_power runs its two logic settings side by side, the two sign-off configurations run side by side, and the bridge fault aims at the model's DNL with nominal devices.
-     - CI's wall time in the README.
+     - adc_dc converts the 16 inputs with the transistors and then with the model, in four decks side by side. model_agree is gone. adc_wake's three codes, core_thresholds' three staircases and adc_power's two logic settings run side by side, cmp_offset fires its clock once its inputs are set, the two sign-off configurations run side by side, and the bridge fault aims at the model's DNL with nominal devices.
+     - CI's wall time in the README (26 min 8 s).
    * - The co-simulated decks needed rshunt=1e12 to reach an operating point at slow_cold, and three scripts each started ngspice and scanned its log.
      - d_cosim holds every output low until its first step, so rst was low at the operating point and top, ref and top_lsb floated. rst now crosses the bridge inverted, and the decks need no rshunt. scripts/ngspice_run.py starts every ngspice run of the benches' scripts and judges its log.
      - adc_dc and adc_wake at slow_cold.
