@@ -30,7 +30,7 @@ Block diagram
    * - sample_switch
      - Transmission gate from vin to the bottom-plate bus vs
    * - dac
-     - The drawn core. The split array with its bridge and a reference capacitor Cr, nine bottom-plate switches and top_switch, which resets top and ref to vcm and top_lsb to vss
+     - The drawn core. The split array with its bridge and a reference capacitor Cr, nine bottom-plate switches, top_switch, which resets top and ref to vcm and top_lsb to vss, and 10 pF of decoupling on vref
    * - vcm_gen
      - Switched rhigh divider at vref/2 with 10 pF of MOS decoupling and a fast-start leg for the wake-up
    * - comparator

@@ -21,7 +21,7 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 | dac_switch | circuits/dac_switch.spice | Drives one bottom plate to vs, vref or vss, break before make |
 | cdac | circuits/cdac.spice | Split capacitor array, bridge Cb and reference capacitor Cr, whose bottom plate br is held by copies of the plate drivers |
 | top_switch | circuits/top_switch.spice | Resets top and ref to vcm through stacked NMOS and PMOS, and top_lsb to vss |
-| dac | circuits/dac.spice, layout/dac.py | cdac, nine dac_switch, the reference-plate drivers and top_switch, drawn and extracted |
+| dac | circuits/dac.spice, layout/dac.py | cdac, nine dac_switch, the reference-plate drivers, top_switch and 10 pF of vref decoupling, drawn and extracted |
 | vcm_gen | circuits/vcm_gen.spice | rhigh divider at vref/2 with 10 pF of MOS decoupling and a fast-start leg |
 | comparator | circuits/comparator.spice | Double-tail dynamic comparator that ends its own integration once its SR latch holds the decision |
 | kolsar_core | circuits/kolsar_core.spice | The analog top level |
