@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,9 @@ sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source
 import pya  # noqa: F401  the kit's PCell library registers through pya
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import resistance  # noqa: E402
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
@@ -44,32 +48,52 @@ TEXTS = {name: LAYOUT.layer(LAYERS[name][0], TEXT) for name in METALS}
 
 
 class Sheet:
-    """A cell drawn in um."""
+    """A cell drawn in um. Shapes given a net are recorded in its resistance network as well."""
 
     def __init__(self, name):
         self.cell = LAYOUT.create_cell(name)
+        self.network = resistance.Network()
 
-    def box(self, layer, x0, y0, x1, y1):
+    def box(self, layer, x0, y0, x1, y1, net=None):
         self.cell.shapes(INDEX[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        if net:
+            if abs(x1 - x0) >= abs(y1 - y0):
+                middle = (y0 + y1) / 2
+                self.network.wire(net, layer, x0, middle, x1, middle, abs(y1 - y0))
+            else:
+                middle = (x0 + x1) / 2
+                self.network.wire(net, layer, middle, y0, middle, y1, abs(x1 - x0))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def hline(self, layer, x0, x1, y, width=WIRE):
+    def hline(self, layer, x0, x1, y, width=WIRE, net=None):
         self.box(layer, x0, y - width / 2, x1, y + width / 2)
+        if net:
+            self.network.wire(net, layer, x0, y, x1, y, width)
 
-    def vline(self, layer, x, y0, y1, width=WIRE):
+    def vline(self, layer, x, y0, y1, width=WIRE, net=None):
         self.box(layer, x - width / 2, y0, x + width / 2, y1)
+        if net:
+            self.network.wire(net, layer, x, y0, x, y1, width)
 
-    def via(self, lower, x, y):
+    def via(self, lower, x, y, net=None):
         cut, size, low_pad, high_pad, upper = VIAS[lower]
         self.square(cut, x, y, size)
         self.square(lower, x, y, low_pad)
         self.square(upper, x, y, high_pad)
+        if net:
+            self.network.stack(net, x, y, lower, upper, [(cut, 1)])
 
-    def stack(self, lower, upper, x, y):
-        for layer in METALS[METALS.index(lower):METALS.index(upper)]:
+    def stack(self, lower, upper, x, y, net=None):
+        layers = METALS[METALS.index(lower):METALS.index(upper)]
+        for layer in layers:
             self.via(layer, x, y)
+        if net:
+            self.network.stack(net, x, y, lower, upper, [(VIAS[layer][0], 1) for layer in layers])
+
+    def terminal(self, name, net, layer, x, y):
+        self.network.terminal(name, net, layer, x, y)
 
     def label(self, layer, text, x, y):
         self.cell.shapes(TEXTS[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
@@ -104,6 +128,7 @@ ALIASES = {"top_lsb": "up_b", "vcm": "sample_b", "top": "hold", "ref": "hold", "
            "rst": "down_b", "ref_plate": "bp"}
 SHIELDS = ["bit", "pass_p", "track", "hold_b", "down"]
 RAILS = {"p": "vdd", "n": "vss"}
+RECORDED = {"vref"}     # slot and track nets whose resistance is computed
 
 # ref's descent lands near the left end of top_switch and top's at the mirror point beyond the devices
 DESCENT_MARGIN = 6.0
@@ -123,8 +148,8 @@ def track_y(net):
 
 
 class Device:
-    def __init__(self, kind, left, gate, right, w, l):
-        self.kind, self.nets, self.w, self.l = kind, (left, gate, right), w, l
+    def __init__(self, kind, left, gate, right, w, l, role=None):
+        self.kind, self.nets, self.w, self.l, self.role = kind, (left, gate, right), w, l, role
         self.cell = kit_cell("pmos" if kind == "p" else "nmos", w=f"{w}u", l=f"{l}u", ng=1)
         self.active = active_box(self.cell)
 
@@ -170,6 +195,11 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
                 if net == RAILS[device.kind]:
                     rail = VSS_RAIL[1] if device.kind == "n" else VDD_RAIL[0]
                     sheet.box("metal1", strip, band, strip + 0.16, rail)
+                    if device.role and net == "vss":
+                        # the strip is fed along the active by its contacts, so the path starts at the active's edge
+                        edge = band - device.w
+                        sheet.network.wire(net, "metal1", strip + 0.08, edge, strip + 0.08, rail, 0.16)
+                        sheet.terminal(device.role, net, "metal1", strip + 0.08, edge)
             # gate contact beyond the active, on the channel side
             pad_y = band + step * 0.7
             poly_half = max(0.15, device.l / 2)
@@ -221,10 +251,14 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
                 continue
             box = columns[index][0 if kind == "p" else 1].active
             strip = centre - box.width() / 2 + 0.07 if slot == 0 else centre + box.width() / 2 - 0.23
-            sheet.box("metal1", strip, band - step * 0.1, strip + 0.16, band + step * 0.35)
-            sheet.box("metal1", x, band + step * 0.05, strip + 0.16 * (slot == 0), band + step * 0.35)
+            recorded = net if net in RECORDED else None
+            sheet.box("metal1", strip, band - step * 0.1, strip + 0.16, band + step * 0.35, recorded)
+            sheet.box("metal1", x, band + step * 0.05, strip + 0.16 * (slot == 0), band + step * 0.35, recorded)
             sheet.box("metal1", x - 0.15, band + step * 0.05, x + 0.15, band + step * 0.35)
-            sheet.via("metal1", x, band + step * 0.2)
+            sheet.via("metal1", x, band + step * 0.2, recorded)
+            role = columns[index][0 if kind == "p" else 1].role
+            if recorded and role:
+                sheet.terminal(role, net, "metal1", strip + 0.08, band)
             ends[kind] = band + step * 0.2
         for line in lines:
             if line[0] not in ends:
@@ -241,7 +275,7 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
             elif net not in RAILS.values():
                 points.append(track_y(net))
                 tracked.setdefault(net, []).append(x)
-            sheet.vline("metal2", x, min(points) - 0.2, max(points) + 0.2)
+            sheet.vline("metal2", x, min(points) - 0.2, max(points) + 0.2, net=net if net in RECORDED else None)
         if not shared_slot and len(ends) == 2:
             assert track_y(nets["p"]) > track_y(nets["n"]), (name, index, slot, nets)
 
@@ -253,15 +287,16 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
         if net in runs:
             x0, x1 = min(x0, runs[net][0]), max(x1, runs[net][1])
         extents[net] = (x0, x1)
-        sheet.hline("metal3", x0, x1, y)
+        recorded = net if net in RECORDED else None
+        sheet.hline("metal3", x0, x1, y, net=recorded)
         for x in xs:
-            sheet.via("metal2", x, y)
+            sheet.via("metal2", x, y, recorded)
     for net in shared:
         if net not in tracked:
-            sheet.hline("metal3", 0.0, right_edge, track_y(net))
+            sheet.hline("metal3", 0.0, right_edge, track_y(net), net=net if net in RECORDED else None)
 
     # RAILS AND TIES
-    sheet.box("metal1", 0.0, VSS_RAIL[0], right_edge, VSS_RAIL[1])
+    sheet.box("metal1", 0.0, VSS_RAIL[0], right_edge, VSS_RAIL[1], "vss")
     sheet.box("metal1", 0.0, VDD_RAIL[0], right_edge, VDD_RAIL[1])
     ptap, ntap = kit_cell("ptap1"), kit_cell("ntap1", w="1u", l="0.78u")
     x = 1.0
@@ -274,12 +309,12 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
     return sheet, right_edge, extents, pin_x
 
 
-def pmos(left, gate, right, w=0.6, l=0.13):
-    return Device("p", left, gate, right, w, l)
+def pmos(left, gate, right, w=0.6, l=0.13, role=None):
+    return Device("p", left, gate, right, w, l, role)
 
 
-def nmos(left, gate, right, w=0.3, l=0.13):
-    return Device("n", left, gate, right, w, l)
+def nmos(left, gate, right, w=0.3, l=0.13, role=None):
+    return Device("n", left, gate, right, w, l, role)
 
 
 def plate_switch(name, track_input, bit="bit"):
@@ -304,7 +339,7 @@ def plate_switch(name, track_input, bit="bit"):
         (pmos("dn2", "up", "down"), nmos("vss", "up", "down")),
         (pmos("vdd", "down", "down_b", w=0.15, l=0.5), nmos("vss", "down", "down_b")),
         (pmos(vs, "pass_p", "bp", w=2, l=0.26), nmos(vs, "pass_n", "bp", w=2, l=0.26)),
-        (pmos("vref", "up_b", "bp", w=8), nmos("vss", "down", "bp", w=2)),
+        (pmos("vref", "up_b", "bp", w=8, role="up"), nmos("vss", "down", "bp", w=2, role="down")),
     ]
     shared = ["vref", "sample"] + (["vs"] if track_input else [])
     return switch_cell(name, columns, shared, pins=["bp"], width=50.0)
@@ -336,7 +371,7 @@ def reset_switch():
 
 
 def reference_plate():
-    columns = [(None, nmos("vss", "vdd", "ref_plate", w=2)) for _ in range(3)]
+    columns = [(None, nmos("vss", "vdd", "ref_plate", w=2, role=f"plate{index + 1}")) for index in range(3)]
     return switch_cell("ref_plate", columns, pins=["ref_plate"], width=PITCH)
 
 
@@ -374,11 +409,14 @@ def vref_decap():
             contact += 0.5
 
         # SOURCE AND DRAIN
-        for strip in strips:
-            sheet.vline("metal2", x + strip, DECAP_ROWS[0] + DECAP[0] / 2 - 0.2, DECAP_STRAP + 0.2)
-            for bottom in DECAP_ROWS:
-                sheet.via("metal1", x + strip, bottom + DECAP[0] / 2)
-            sheet.via("metal1", x + strip, DECAP_STRAP)
+        for side, strip in zip("sd", strips):
+            sheet.vline("metal2", x + strip, DECAP_ROWS[0] + DECAP[0] / 2 - 0.2, DECAP_STRAP + 0.2, net="vref")
+            for row, bottom in enumerate(DECAP_ROWS):
+                sheet.via("metal1", x + strip, bottom + DECAP[0] / 2, "vref")
+                # the device's own strip, fed along its length by its contacts
+                sheet.network.wire("vref", "metal1", x + strip, bottom + DECAP[0] / 2, x + strip, bottom + DECAP[0] / 2, 0.16)
+                sheet.terminal(f"{column + 1}{'ab'[row]} {side}", "vref", "metal1", x + strip, bottom + DECAP[0] / 2)
+            sheet.via("metal1", x + strip, DECAP_STRAP, "vref")
 
         # WELL TIES
         if column < DECAP_COLUMNS - 1:
@@ -390,7 +428,7 @@ def vref_decap():
 
     sheet.hline("metal1", 0.0, width + 1.4, DECAP_GATE_Y)
     sheet.vline("metal1", width + 1.25, VSS_RAIL[0], DECAP_GATE_Y + 0.15)
-    sheet.hline("metal1", 0.0, width, DECAP_STRAP)
+    sheet.hline("metal1", 0.0, width, DECAP_STRAP, net="vref")
     sheet.box("nwell", -0.31, DECAP_ROWS[0] - 0.31, width + 0.31, DECAP_ROWS[1] + DECAP[0] + 0.31)
     return sheet, width + 1.4
 
@@ -522,6 +560,7 @@ def draw():
         for name in names:
             sheet, width, extents, pins = cells[name]
             core.place(sheet.cell, x, y)
+            core.network.add(sheet.network, x, y, f"{name} ")
             for net, pin in pins.items():
                 links.append((PLATES.get(name, "br"), x + pin, y + ROW_HEIGHT, index))
             if name in PLATES and name != "cs":
@@ -533,27 +572,31 @@ def draw():
             decap, decap_width = vref_decap()
             left = x + DECAP_GAP
             core.place(decap.cell, left, y)
-            core.hline("metal3", x - 0.5, left + 0.35, y + track_y("vref"))
-            core.via("metal2", left + 0.15, y + track_y("vref"))
+            core.network.add(decap.network, left, y, "decap ")
+            core.hline("metal3", x - 0.5, left + 0.35, y + track_y("vref"), net="vref")
+            core.via("metal2", left + 0.15, y + track_y("vref"), "vref")
             core.box("metal1", x, y + VSS_RAIL[0], left + decap_width, y + VSS_RAIL[1])
         start = first if index else cells["top_switch"][1]
         for net in ("vref", "sample", "vs")[:3 if index < 2 else 2]:
-            core.hline("metal3", -JOINED[net] - 0.5, start + 0.5, y + track_y(net))
-            core.via("metal3", -JOINED[net], y + track_y(net))
+            recorded = net if net in RECORDED else None
+            core.hline("metal3", -JOINED[net] - 0.5, start + 0.5, y + track_y(net), net=recorded)
+            core.via("metal3", -JOINED[net], y + track_y(net), recorded)
         if index == 0:
             for track in SHIELDS:
                 core.hline("metal3", -JOINED["vss"] - 0.2, 0.2, track_y(track))
                 core.via("metal2", -JOINED["vss"], track_y(track))
         for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
-            core.box("metal1", -5.5, y + rail[0], first, y + rail[1])
-            core.via("metal1", -JOINED[net], y + sum(rail) / 2)
+            recorded = net if net == "vss" else None
+            core.box("metal1", -5.5, y + rail[0], first, y + rail[1], recorded)
+            core.via("metal1", -JOINED[net], y + sum(rail) / 2, recorded)
     bottom = -2 * (ROW_HEIGHT + 2.0)
     for net, offset in JOINED.items():
         low = bottom + (track_y(net) if net not in RAILS.values() else sum(VSS_RAIL if net == "vss" else VDD_RAIL) / 2)
         if net == "vs":
             low += ROW_HEIGHT + 2.0
         high = track_y(net) if net not in RAILS.values() else sum(VDD_RAIL) / 2
-        core.vline("metal2" if net in RAILS.values() else "metal4", -offset, low - 0.2, high + 0.2)
+        recorded = net if net in RECORDED or net == "vss" else None
+        core.vline("metal2" if net in RAILS.values() else "metal4", -offset, low - 0.2, high + 0.2, net=recorded)
     links.append(("vss", -JOINED["vss"], sum(VSS_RAIL) / 2, 0))
     for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
         core.label("metal1", net, 1.0, sum(rail) / 2)
@@ -562,6 +605,7 @@ def draw():
         core.label("metal3", net, (low + high) / 2, track_y(net))
     for net in ("vref", "sample", "vs"):
         core.label("metal3", net, cells["top_switch"][1] + 1.0, track_y(net))
+    core.terminal("pin", "vref", "metal3", cells["top_switch"][1] + 1.0, track_y("vref"))
 
     # ARRAY
     bus_y = {net: ROW_HEIGHT + 2.0 + (len(BUSES) - 1 - k) * TRACK for k, net in enumerate(BUSES)}
@@ -622,11 +666,23 @@ def draw():
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/dac.gds")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", nargs="?", default="build/layout/dac.gds")
+    parser.add_argument("--paths", action="store_true", help="print the resistance of every vref and vss path")
+    args = parser.parse_args()
+    out = Path(args.gds)
     out.parent.mkdir(parents=True, exist_ok=True)
-    draw()
+    core = draw()
     LAYOUT.write(str(out))
+    if args.paths:
+        try:
+            rows, worst = resistance.paths(core.network, resistance.kit_values())
+        except resistance.NetworkError as error:
+            print(f"dac.py: {error}", file=sys.stderr)
+            return 1
+        resistance.print_paths(rows, worst, sys.stdout)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
