@@ -26,16 +26,19 @@ xref_plate3 ref_plate vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.5
 * VREF DECOUPLING
 * The plates on vref take the comparator's kick through the vref pin's source impedance, so
 * the threshold moved with the code. PMOS in inversion (gate on vss, well and diffusions on
-* vref) rather than NMOS, because its gate leaks a sixth as much at fast_hot.
-* 9.62, 9.77 and 9.95 pF at vref = 1.0 V (slow_cold, typical, fast_hot), 0.11 uA of leakage at fast_hot
-xdec1 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec2 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec3 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec4 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec5 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec6 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec7 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-xdec8 vref vss vref vref sg13_lv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+* vref) rather than NMOS, because its gate leaks a sixth as much at fast_hot. Eight devices sit
+* right of the middle switch row and two right of the bottom row, each a row of 4.2 um fingers.
+* 9.71, 9.86 and 10.04 pF at vref = 1.0 V (slow_cold, typical, fast_hot), 0.11 uA of leakage at fast_hot
+xdec1 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u ; 2 um fingers keep two thirds of it at 1 GHz in the kit's NQS model, 10 um ones under a third
+xdec2 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec3 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec4 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec5 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec6 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec7 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec8 vref vss vref vref sg13_lv_pmos w=37.8u l=2u ng=9 as=7.812p ad=7.812p ps=45.72u pd=45.72u
+xdec9 vref vss vref vref sg13_lv_pmos w=50.4u l=2u ng=12 as=10.836p ad=9.576p ps=63.96u pd=54.96u
+xdec10 vref vss vref vref sg13_lv_pmos w=50.4u l=2u ng=12 as=10.836p ad=9.576p ps=63.96u pd=54.96u
 
 * RESET
 xreset top ref top_lsb vcm rst vdd vss top_switch

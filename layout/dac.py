@@ -32,6 +32,11 @@ VIAS = {
     "topmetal1": ("topvia2", 0.9, 1.9, 2.0, "topmetal2"),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+# CUT ARRAYS: size, space, space in arrays of more than three rows and columns, margin in the pads
+CUT_ARRAYS = {
+    "via1": (0.19, 0.22, 0.29, 0.05), "via2": (0.19, 0.22, 0.29, 0.05), "via3": (0.19, 0.22, 0.29, 0.05),
+    "via4": (0.19, 0.22, 0.29, 0.05), "topvia1": (0.42, 0.42, 0.42, 0.1), "topvia2": (0.9, 1.06, 1.06, 0.5),
+}
 
 UNIT = 5.5          # cap_cmim unit, um
 # scripts/bridge_size.py on the extraction of this drawing (signoff extract signoff/dac.toml dac)
@@ -95,6 +100,44 @@ class Sheet:
     def terminal(self, name, net, layer, x, y):
         self.network.terminal(name, net, layer, x, y)
 
+    def cuts(self, cut, x0, y0, x1, y1):
+        """As many cuts as fit in the box with their margin and array space; returns the count."""
+        size, space, array_space, margin = CUT_ARRAYS[cut]
+
+        def fit(space):
+            return [max(0, int((high - low - 2 * margin - size) / (size + space) + 1e-6) + 1)
+                    for low, high in ((x0, x1), (y0, y1))]
+        counts = fit(space)
+        if min(counts) > 3:
+            space = array_space
+            counts = fit(space)
+        for column in range(counts[0]):
+            for row in range(counts[1]):
+                x = snap(x0 + margin + size / 2 + column * (size + space))
+                y = snap(y0 + margin + size / 2 + row * (size + space))
+                self.square(cut, x, y, size)
+        return counts[0] * counts[1]
+
+    def via_stack(self, net, x0, y0, x1, y1, lower, upper, point=None):
+        """A via stack filling the box from lower to upper, recorded at point (the box's centre by default).
+
+        A level whose cut does not fit the box gets pads widened about the centre to hold one column.
+        """
+        levels = []
+        for layer in METALS[METALS.index(lower):METALS.index(upper)]:
+            cut, above = VIAS[layer][0], VIAS[layer][4]
+            size, _, _, margin = CUT_ARRAYS[cut]
+            half = max((x1 - x0) / 2, size / 2 + margin)
+            middle = (x0 + x1) / 2
+            box = (snap(middle - half), y0, snap(middle + half), y1)
+            self.box(layer, *box)
+            self.box(above, *box)
+            count = self.cuts(cut, *box)
+            assert count, (net, cut, box)
+            levels.append((cut, count))
+        x, y = point or ((x0 + x1) / 2, (y0 + y1) / 2)
+        self.network.stack(net, x, y, lower, upper, levels)
+
     def label(self, layer, text, x, y):
         self.cell.shapes(TEXTS[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -135,6 +178,9 @@ DESCENT_MARGIN = 6.0
 LSB_DESCENT_STEP = 12.0
 
 VSS_RAIL = (0.35, 1.25)
+DRIVER_STRAP = 0.7      # widened source strip of a plate driver, two via1 columns
+RAIL_STACK = (5.0, 3.5)     # rail stack beside a down-driver, left and right of its centre
+RAIL_STACK_Y = (-0.6, VSS_RAIL[1])
 N_TOP = 4.0
 CHANNEL = N_TOP + 1.4
 P_BOTTOM = CHANNEL + (len(TRACKS) - 1) * TRACK + 1.4
@@ -176,6 +222,7 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
 
     # TERMINALS
     slots = {}      # (column, slot) -> {kind: net}
+    rail_stacks = []
     for index, (pair, centre, half) in enumerate(zip(columns, centres, halves)):
         for device in pair:
             if device is None:
@@ -195,11 +242,27 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
                 if net == RAILS[device.kind]:
                     rail = VSS_RAIL[1] if device.kind == "n" else VDD_RAIL[0]
                     sheet.box("metal1", strip, band, strip + 0.16, rail)
-                    if device.role and net == "vss":
-                        # the strip is fed along the active by its contacts, so the path starts at the active's edge
-                        edge = band - device.w
-                        sheet.network.wire(net, "metal1", strip + 0.08, edge, strip + 0.08, rail, 0.16)
-                        sheet.terminal(device.role, net, "metal1", strip + 0.08, edge)
+            if device.role:
+                # The source strip is widened away from the gate, and the path starts where it
+                # meets the active, since its contacts feed it along the whole channel.
+                source = (strips[0] + 0.16 - DRIVER_STRAP, strips[0] + 0.16)
+                middle = sum(source) / 2
+                if device.kind == "n":
+                    edge = band - device.w
+                    sheet.box("metal1", source[0], VSS_RAIL[1] - 0.1, source[1], edge + 0.3)
+                    sheet.network.wire("vss", "metal1", middle, edge, middle, VSS_RAIL[1], DRIVER_STRAP)
+                    sheet.terminal(device.role, "vss", "metal1", middle, edge)
+                    rail_stacks.append((centre - RAIL_STACK[0], centre + RAIL_STACK[1]))
+                else:
+                    # The strip's metal1 and metal2 reach down over the slot's own stub and line,
+                    # and the cuts start clear of the slot's via.
+                    top = band + device.w
+                    sheet.box("metal1", source[0], band - 0.35, source[1], band + 0.4)
+                    sheet.box("metal2", centre - half - 0.65, band - 0.25, source[1], band + 0.4)
+                    sheet.box("metal1", source[0], band, source[1], top)
+                    sheet.network.wire("vref", "metal1", middle, band, middle, top, DRIVER_STRAP)
+                    sheet.via_stack("vref", source[0], band + 0.3, source[1], top, "metal1", "topmetal1")
+                    sheet.terminal(device.role, "vref", "metal1", middle, (band + top) / 2)
             # gate contact beyond the active, on the channel side
             pad_y = band + step * 0.7
             poly_half = max(0.15, device.l / 2)
@@ -256,9 +319,6 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
             sheet.box("metal1", x, band + step * 0.05, strip + 0.16 * (slot == 0), band + step * 0.35, recorded)
             sheet.box("metal1", x - 0.15, band + step * 0.05, x + 0.15, band + step * 0.35)
             sheet.via("metal1", x, band + step * 0.2, recorded)
-            role = columns[index][0 if kind == "p" else 1].role
-            if recorded and role:
-                sheet.terminal(role, net, "metal1", strip + 0.08, band)
             ends[kind] = band + step * 0.2
         for line in lines:
             if line[0] not in ends:
@@ -297,6 +357,8 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
 
     # RAILS AND TIES
     sheet.box("metal1", 0.0, VSS_RAIL[0], right_edge, VSS_RAIL[1], "vss")
+    for low, high in merged(rail_stacks, 0.3, right_edge - 0.3):
+        rail_stack(sheet, low, high)
     sheet.box("metal1", 0.0, VDD_RAIL[0], right_edge, VDD_RAIL[1])
     ptap, ntap = kit_cell("ptap1"), kit_cell("ntap1", w="1u", l="0.78u")
     x = 1.0
@@ -307,6 +369,25 @@ def switch_cell(name, columns, shared=(), pins=(), width=None, lead=0.0, runs=No
     sheet.box("nwell", 0.0, P_BOTTOM - 0.6, right_edge, ROW_HEIGHT)
     sheet.box("psd", 0.0, P_BOTTOM - 0.4, right_edge, P_BOTTOM + P_BAND + 0.4)
     return sheet, right_edge, extents, pin_x
+
+
+def merged(spans, low, high):
+    """Overlapping spans joined, each clipped to low and high."""
+    joined = []
+    for start, end in sorted(spans):
+        start, end = max(start, low), min(end, high)
+        if joined and start <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], end))
+        else:
+            joined.append((start, end))
+    return joined
+
+
+def rail_stack(sheet, low, high):
+    """vss rail to the topmetal1 strap: the rail's metal1 grows down into the gap below the row to hold four rows of via1."""
+    sheet.box("metal1", low, RAIL_STACK_Y[0], high, VSS_RAIL[1])
+    sheet.via_stack("vss", low, RAIL_STACK_Y[0], high, VSS_RAIL[1], "metal1", "topmetal1",
+                    point=((low + high) / 2, sum(VSS_RAIL) / 2))
 
 
 def pmos(left, gate, right, w=0.6, l=0.13, role=None):
@@ -376,61 +457,85 @@ def reference_plate():
 
 
 # VREF DECOUPLING
-# Two rows of PMOS with their channels on vref and their gates joined across the middle to
-# vss. The source and drain strips of both rows rise on metal2 to a vref strap at the top,
-# and the n-well ties sit in the gaps between the columns, each tied to the strip beside it.
+# Pairs of PMOS rows with their channels on vref. Each device is a row of 2 um fingers, and the
+# fingers of a pair face each other across a gap where their gates join a vss bus. Every source
+# and drain strip rises through a via stack to a topmetal1 plate over the block, which joins the
+# row's vref strap, and n-well ties at both ends of each device join the strip beside them.
 
-DECAP = (10.0, 10.0)    # w, l
-DECAP_COLUMNS = 4
-DECAP_PITCH = 13.1
-DECAP_ROWS = (2.0, 14.4)     # bottoms of the two device rows
-DECAP_GATE_Y = 13.2
-DECAP_STRAP = 24.9
+DECAP_FINGER = (4.2, 2.0)       # w, l of one finger; 2 um keeps the capacitance through the comparator's edge
+DECAP_BOTTOM = 2.0
+DECAP_GATE_GAP = 2.4            # between the two rows of a pair
+DECAP_PAIR_STEP = 12.4
+DECAP_TIE = (0.65, 1.0)         # space from an active, width of a tie column
+DECAP_PLATE_Y = 1.5             # bottom of the topmetal1 plate
+DECAP_STRIP = 1.2               # source and drain strip with its via stack
+DECAP_GAP = 3.3                 # from a switch row, clear of its n-well on vdd
 
 
-def vref_decap():
-    sheet = Sheet("vref_decap")
-    device = kit_cell("pmos", w=f"{DECAP[0]}u", l=f"{DECAP[1]}u", ng=1)
+def decap_strips(cell):
+    return sorted({(round(shape.dbox.left, 3), round(shape.dbox.right, 3)) for shape in cell.each_shape(INDEX["metal1"])})
+
+
+def vref_decap(name, fingers, segments, pairs):
+    """segments devices of fingers each along a row, with a tie column before, between and after them."""
+    sheet = Sheet(name)
+    finger_w, finger_l = DECAP_FINGER
+    device = kit_cell("pmos", w=f"{round(finger_w * fingers, 3)}u", l=f"{finger_l}u", ng=fingers)
     ntap = kit_cell("ntap1", w="1u", l="0.78u")
     active = active_box(device)
-    strips = (0.15, active.width() - 0.15)
-    width = (DECAP_COLUMNS - 1) * DECAP_PITCH + active.width()
-    for column in range(DECAP_COLUMNS):
-        x = column * DECAP_PITCH
-        for bottom in DECAP_ROWS:
-            sheet.place(device, x, bottom)
+    tie_column = DECAP_TIE[0] * 2 + DECAP_TIE[1]
+    lefts = [tie_column + segment * (active.width() + tie_column) for segment in range(segments)]
+    right = lefts[-1] + active.width()
+    bus_x = right + tie_column + 0.6
+    polys = sorted({(shape.dbox.left, shape.dbox.right) for shape in device.each_shape(INDEX["poly"])})
+    left = lefts[0]
+    bottoms = []
+    for pair in range(pairs):
+        low = DECAP_BOTTOM + pair * DECAP_PAIR_STEP
+        high = low + finger_w + DECAP_GATE_GAP
+        gate_y = low + finger_w + DECAP_GATE_GAP / 2
+        bottoms += [(pair, "ab"[0], low), (pair, "ab"[1], high)]
 
         # GATES
-        poly = (x + (active.width() - DECAP[1]) / 2, x + (active.width() + DECAP[1]) / 2)
-        sheet.box("poly", poly[0], DECAP_ROWS[0] + DECAP[0], poly[1], DECAP_ROWS[1])
-        contact = poly[0] + 0.3
-        while contact < poly[1] - 0.3:
-            sheet.square("cont", contact, DECAP_GATE_Y, 0.16)
-            contact += 0.5
+        for start in lefts:
+            for poly in polys:
+                sheet.box("poly", start + poly[0], low + finger_w, start + poly[1], high)
+                contact = start + poly[0] + 0.3
+                while contact < start + poly[1] - 0.3:
+                    sheet.square("cont", contact, gate_y, 0.16)
+                    contact += 0.5
+        sheet.hline("metal1", left, bus_x + 0.3, gate_y)
 
-        # SOURCE AND DRAIN
-        for side, strip in zip("sd", strips):
-            sheet.vline("metal2", x + strip, DECAP_ROWS[0] + DECAP[0] / 2 - 0.2, DECAP_STRAP + 0.2, net="vref")
-            for row, bottom in enumerate(DECAP_ROWS):
-                sheet.via("metal1", x + strip, bottom + DECAP[0] / 2, "vref")
-                # the device's own strip, fed along its length by its contacts
-                sheet.network.wire("vref", "metal1", x + strip, bottom + DECAP[0] / 2, x + strip, bottom + DECAP[0] / 2, 0.16)
-                sheet.terminal(f"{column + 1}{'ab'[row]} {side}", "vref", "metal1", x + strip, bottom + DECAP[0] / 2)
-            sheet.via("metal1", x + strip, DECAP_STRAP, "vref")
+    strips = decap_strips(device)
+    for pair, side, bottom in bottoms:
+        middle = bottom + finger_w / 2
+        for segment, start in enumerate(lefts):
+            sheet.place(device, start, bottom)
+
+            # SOURCE AND DRAIN
+            for number, (x0, x1) in enumerate(strips):
+                # widened over the gates' edges to hold three via columns
+                strip = start + (x0 + x1) / 2
+                x0, x1 = strip - DECAP_STRIP / 2, strip + DECAP_STRIP / 2
+                sheet.box("metal1", x0, bottom, x1, bottom + finger_w)
+                label = f"{pair + 1}{side}{'' if segments == 1 else 'lr'[segment]} {number + 1}"
+                sheet.network.wire("vref", "metal1", strip, middle, strip, middle, x1 - x0)
+                sheet.terminal(label, "vref", "metal1", strip, middle)
+                sheet.via_stack("vref", x0, bottom, x1, bottom + finger_w, "metal1", "topmetal1")
 
         # WELL TIES
-        if column < DECAP_COLUMNS - 1:
-            gap = x + (active.width() + DECAP_PITCH) / 2
-            for bottom in DECAP_ROWS:
-                middle = bottom + DECAP[0] / 2
-                sheet.place(ntap, gap - 0.5, middle - 0.39)
-                sheet.hline("metal1", x + strips[1] - 0.08, gap, middle)
+        ends = [(start + 0.15, start + active.width() - 0.15) for start in lefts]
+        for index in range(segments + 1):
+            tie = DECAP_TIE[0] + index * (active.width() + tie_column)
+            strip = ends[index][0] if index < segments else ends[-1][1]
+            sheet.place(ntap, tie, middle - 0.39)
+            sheet.hline("metal1", min(tie + 0.5, strip), max(tie + 0.5, strip), middle)
 
-    sheet.hline("metal1", 0.0, width + 1.4, DECAP_GATE_Y)
-    sheet.vline("metal1", width + 1.25, VSS_RAIL[0], DECAP_GATE_Y + 0.15)
-    sheet.hline("metal1", 0.0, width, DECAP_STRAP, net="vref")
-    sheet.box("nwell", -0.31, DECAP_ROWS[0] - 0.31, width + 0.31, DECAP_ROWS[1] + DECAP[0] + 0.31)
-    return sheet, width + 1.4
+    top = bottoms[-1][2] + finger_w
+    gate_ys = [DECAP_BOTTOM + pair * DECAP_PAIR_STEP + finger_w + DECAP_GATE_GAP / 2 for pair in range(pairs)]
+    sheet.vline("metal1", bus_x, VSS_RAIL[0], max(gate_ys) + 0.15, 0.6)
+    sheet.box("nwell", 0.0, DECAP_BOTTOM - 0.5, right + tie_column, top + 0.5)
+    return sheet, bus_x + 0.3, top
 
 
 # CAPACITOR ARRAY
@@ -535,10 +640,66 @@ def capacitor_array(sheet, x0, y0):
 BITS = ["d7", "d6", "d5", "d4", "cs", "d3", "d2", "d1", "d0"]
 SWITCH_ROWS = [["top_switch", "d7", "d6", "d5"], ["d4", "cs", "d3"], ["d2", "d1", "d0", "ref_plate"]]
 JOINED = {"vss": 1.0, "vdd": 2.0, "vref": 3.0, "sample": 4.0, "vs": 5.0}     # straps left of the rows
-DECAP_ROW = 1
-DECAP_GAP = 3.3
+# row: fingers a device, devices along a row (each within 20 um of a tie), pairs
+DECAPS = {1: (9, 2, 2), 2: (12, 1, 1)}
 PLATES = {"d7": "bm3", "d6": "bm2", "d5": "bm1", "d4": "bm0", "cs": "bs",
           "d3": "bl3", "d2": "bl2", "d1": "bl1", "d0": "bl0"}
+
+
+# REFERENCE AND GROUND NETWORK
+# Each switch row carries a topmetal1 vref strap over its PMOS band, which the up-drivers' via
+# stacks reach, and a topmetal1 vss strap over its rail, which the rail's via stacks reach.
+# Topmetal2 lines across the rows join the vss straps at both ends and under the arrays, and
+# one joins the vref straps, with the vref pin on it at the middle row.
+
+VREF_STRAP = (P_BOTTOM - 0.5, P_BOTTOM + P_BAND + 0.5)
+VSS_STRAP = (-0.95, 3.0)
+VSS_JOINS = (-3.0, 70.0, 110.0, 149.0)
+VREF_SPINE = 130.0
+JOIN_WIDTH = 4.0
+STRAP_REACH = 40.0          # from a row's first plate switch to the vref strap's start
+LEFT_STACKS = (1.0, 5.0)    # rail stacks at the rows' left ends, from each row's first cell
+
+
+def reference_network(core, row_ends, decaps):
+    rows = []
+    for index, (first, plate_start, end) in enumerate(row_ends):
+        y = -index * (ROW_HEIGHT + 2.0)
+        vref_end = decaps[index][0] + 0.5 if index in decaps else end + 0.5
+        # the vss strap keeps topmetal1's space from the decoupling's plate
+        vss_end = min(end + 0.1, decaps[index][0] - 2.0) if index in decaps else end + 0.1
+        core.box("topmetal1", plate_start + STRAP_REACH, y + VREF_STRAP[0], vref_end, y + VREF_STRAP[1], "vref")
+        core.box("topmetal1", -5.5, y + VSS_STRAP[0], vss_end, y + VSS_STRAP[1], "vss")
+        if index in decaps:
+            left, right, top = decaps[index]
+            core.box("topmetal1", left, y + DECAP_PLATE_Y, right, y + max(VREF_STRAP[1], top + 0.5), "vref")
+
+        # rail stacks at the left end
+        low, high = first + LEFT_STACKS[0], first + LEFT_STACKS[1]
+        core.box("metal1", low, y + RAIL_STACK_Y[0], high, y + VSS_RAIL[1])
+        core.via_stack("vss", low, y + RAIL_STACK_Y[0], high, y + VSS_RAIL[1], "metal1", "topmetal1",
+                       point=((low + high) / 2, y + sum(VSS_RAIL) / 2))
+        rows.append(y)
+
+    # JOINS
+    for x in VSS_JOINS:
+        crossings = [(y + VSS_STRAP[0], y + VSS_STRAP[1]) for y in rows]
+        join(core, "vss", x, crossings)
+    join(core, "vref", VREF_SPINE, [(y + VREF_STRAP[0], y + VREF_STRAP[1]) for y in rows])
+    pin_y = rows[1] + sum(VREF_STRAP) / 2
+    core.label("topmetal2", "vref", VREF_SPINE, pin_y)
+    core.terminal("pin", "vref", "topmetal2", VREF_SPINE, pin_y)
+
+
+def join(core, net, x, crossings):
+    """A topmetal2 line across the rows with a topvia2 array onto each of its net's straps."""
+    low, high = min(c[0] for c in crossings), max(c[1] for c in crossings)
+    core.vline("topmetal2", x, low, high, JOIN_WIDTH, net=net)
+    for bottom, top in crossings:
+        box = (x - JOIN_WIDTH / 2, bottom, x + JOIN_WIDTH / 2, top)
+        count = core.cuts("topvia2", *box)
+        assert count, (net, x, bottom)
+        core.network.stack(net, x, (bottom + top) / 2, "topmetal1", "topmetal2", [("topvia2", count)])
 
 
 def draw():
@@ -553,6 +714,7 @@ def draw():
     *cells["top_switch"], descents = reset_switch()
     cells["ref_plate"] = reference_plate()
     links = []
+    row_ends, decaps = [], {}
     for index, names in enumerate(SWITCH_ROWS):
         # the lowest row is set off by half a site, so that its plate lines pass beside the middle row's
         y, x = -index * (ROW_HEIGHT + 2.0), PITCH / 2 * (index == 2)
@@ -567,15 +729,16 @@ def draw():
                 low, high = extents["bit"]
                 core.label("metal3", name, x + (low + high) / 2, y + track_y("bit"))
             x += width
-        if index == DECAP_ROW:
-            # right of the middle row, clear of its n-well on vdd
-            decap, decap_width = vref_decap()
+        row_ends.append((first, first + cells["top_switch"][1] * (index == 0), x))
+        if index in DECAPS:
+            # right of the row, clear of its n-well on vdd and of the plate lines that rise through it
+            fingers, segments, pairs = DECAPS[index]
+            decap, decap_width, decap_top = vref_decap(f"vref_decap_{index}", fingers, segments, pairs)
             left = x + DECAP_GAP
             core.place(decap.cell, left, y)
-            core.network.add(decap.network, left, y, "decap ")
-            core.hline("metal3", x - 0.5, left + 0.35, y + track_y("vref"), net="vref")
-            core.via("metal2", left + 0.15, y + track_y("vref"), "vref")
+            core.network.add(decap.network, left, y, f"decap row {index} ")
             core.box("metal1", x, y + VSS_RAIL[0], left + decap_width, y + VSS_RAIL[1])
+            decaps[index] = (left, left + decap_width, decap_top)
         start = first if index else cells["top_switch"][1]
         for net in ("vref", "sample", "vs")[:3 if index < 2 else 2]:
             recorded = net if net in RECORDED else None
@@ -603,9 +766,9 @@ def draw():
     for net in ("rst", "vcm"):
         low, high = cells["top_switch"][2][net]
         core.label("metal3", net, (low + high) / 2, track_y(net))
-    for net in ("vref", "sample", "vs"):
+    for net in ("sample", "vs"):
         core.label("metal3", net, cells["top_switch"][1] + 1.0, track_y(net))
-    core.terminal("pin", "vref", "metal3", cells["top_switch"][1] + 1.0, track_y("vref"))
+    reference_network(core, row_ends, decaps)
 
     # ARRAY
     bus_y = {net: ROW_HEIGHT + 2.0 + (len(BUSES) - 1 - k) * TRACK for k, net in enumerate(BUSES)}
@@ -622,7 +785,18 @@ def draw():
         core.via("metal3", track, bus_y[net])
         ends.setdefault(net, []).append(track)
     for net, pin, top, row in links:
-        if row:
+        if row and net == "br":
+            # Cr's plate line steps left in the gap above its row, so that it rises beside the
+            # middle row's decoupling rather than through it.
+            jog = row_ends[1][2] + DECAP_GAP / 2 - 0.15
+            core.vline("metal2", pin, top, top + 1.5)
+            core.stack("metal2", "metal4", pin, top + 1.3)
+            core.hline("metal4", jog - 0.2, pin + 0.2, top + 1.3)
+            core.via("metal4", jog, top + 1.3)
+            core.vline("metal5", jog, top + 1.1, bus_y[net] + 0.3, 0.62)
+            core.via("metal4", jog, bus_y[net])
+            pin = jog
+        elif row:
             core.vline("metal2", pin, top, top + 0.8)
             core.stack("metal2", "metal5", pin, top + 0.6)
             core.vline("metal5", pin, top + 0.4, bus_y[net] + 0.3, 0.62)

@@ -46,8 +46,8 @@ def blocks(cell):
         ("bridge", bridge.enlarged(0.4, 0.4)),
         ("MSB array with Cr", db.DBox(bridge.right + 0.8 + pitch - bridge.width(), interior[0], array.right - pitch + 0.8, interior[1])),
         ("top_switch", union(boxes["top_switch"])),
-        ("vref decoupling", union(boxes["vref_decap"])),
-    ] + [("plate switches" if index == 0 else "", row) for index, row in enumerate(switch_rows)]
+    ] + [("vref decoupling", box) for name, found in sorted(boxes.items()) if name.startswith("vref_decap") for box in found] \
+      + [("plate switches" if index == 0 else "", row) for index, row in enumerate(switch_rows)]
 
 
 def outline(view, text, box):
