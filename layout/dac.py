@@ -1,10 +1,18 @@
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder and removes them, so two drawings at once race. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dac_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: F401  the kit's PCell library registers through pya
 import klayout.db as db
