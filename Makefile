@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # The benches' own scripts run as python3 under signoff, so they find the environment first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl gates layout sim logic model test rules check crossings flow datasheet clean venv
+.PHONY: all build rtl gates layout sim logic model test rules check crossings flow datasheet clean venv thresholds_paths
 
 all: build
 
@@ -104,6 +104,17 @@ crossings: build
 	  echo "Failed crossing runs:" | tee -a build/crossings.log; \
 	  tee -a build/crossings.log < build/crossings.failed; exit 1; \
 	fi
+
+# STAIRCASE WITH THE DRAWN NETWORK
+# core_thresholds at one corner on a copy of the extracted core with the drawn vref and vss
+# networks added as resistors at the kit's high-end values. Run by hand, never in CI.
+CORNER ?= typical
+PATH_RUNS := build/paths
+
+thresholds_paths: build venv
+	$(PYTHON_EXE) layout/dac.py build/layout/dac.gds --network $(PATH_RUNS)/network.json
+	KOLSAR_PATHS=$(CURDIR)/$(PATH_RUNS)/network.json \
+	  $(SIGNOFF) sim signoff/kolsar.toml core_thresholds --corner $(CORNER) --out $(PATH_RUNS)/$(CORNER)
 
 # STOCK FLOW
 # The same script as the flow bench, run by hand into build/flow.

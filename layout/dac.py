@@ -1,5 +1,6 @@
 import argparse
 import atexit
+import json
 import os
 import shutil
 import sys
@@ -526,7 +527,9 @@ def vref_decap(name, fingers, segments, pairs):
                 strip = start + (x0 + x1) / 2
                 x0, x1 = strip - DECAP_STRIP / 2, strip + DECAP_STRIP / 2
                 sheet.box("metal1", x0, bottom, x1, bottom + finger_w)
-                label = f"{pair + 1}{side}{'' if segments == 1 else 'lr'[segment]} {number + 1}"
+                device_name = f"{pair + 1}{side}{'' if segments == 1 else 'lr'[segment]}"
+                label = f"{device_name} {number + 1}"
+                sheet.network.fingers[device_name] = fingers
                 sheet.network.wire("vref", "metal1", strip, middle, strip, middle, x1 - x0)
                 sheet.terminal(label, "vref", "metal1", strip, middle)
                 sheet.via_stack("vref", x0, bottom, x1, bottom + finger_w, "metal1", "topmetal1")
@@ -771,6 +774,7 @@ def draw():
     links.append(("vss", -JOINED["vss"], sum(VSS_RAIL) / 2, 0))
     for net, rail in (("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
         core.label("metal1", net, 1.0, sum(rail) / 2)
+    core.terminal("pin", "vss", "metal1", 1.0, sum(VSS_RAIL) / 2)
     for net in ("rst", "vcm"):
         low, high = cells["top_switch"][2][net]
         core.label("metal3", net, (low + high) / 2, track_y(net))
@@ -851,6 +855,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?", default="build/layout/dac.gds")
     parser.add_argument("--paths", action="store_true", help="print the resistance of every vref and vss path")
+    parser.add_argument("--network", help="write the vref and vss networks between the devices' nodes to this JSON file")
     args = parser.parse_args()
     out = Path(args.gds)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -863,7 +868,26 @@ def main():
             print(f"dac.py: {error}", file=sys.stderr)
             return 1
         resistance.print_paths(rows, worst, sys.stdout)
+    if args.network:
+        try:
+            values = resistance.kit_values()["high"]
+            found = {net: device_network(core.network, net, values) for net in ("vref", "vss")}
+        except resistance.NetworkError as error:
+            print(f"dac.py: {error}", file=sys.stderr)
+            return 1
+        Path(args.network).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.network).write_text(json.dumps({"values": "high", **found}, indent=1) + "\n")
     return 0
+
+
+def device_network(network, net, values):
+    """The net reduced to its port and the nodes of its drivers and decoupling devices, with the fingers at each."""
+    groups = {}
+    for name in network.names(net):
+        groups.setdefault(resistance.group(name), []).append(name)
+    resistors = network.reduced(net, groups, *values)
+    fingers = {name: network.fingers[name] for name in groups if name in network.fingers}
+    return {"port": "pin", "fingers": fingers, "nodes": sorted(groups, key=resistance.natural), "resistors": resistors}
 
 
 if __name__ == "__main__":

@@ -130,6 +130,8 @@ class Terminal:
 class Network:
     def __init__(self):
         self.wires, self.stacks, self.terminals = [], [], []
+        self.fingers = {}       # decoupling fingers at each terminal group
+
 
     def wire(self, net, layer, x0, y0, x1, y1, width):
         self.wires.append(Wire(net, layer, x0, y0, x1, y1, width))
@@ -145,6 +147,7 @@ class Network:
         self.wires += [wire.moved(dx, dy) for wire in other.wires]
         self.stacks += [stack.moved(dx, dy) for stack in other.stacks]
         self.terminals += [terminal.moved(dx, dy, prefix) for terminal in other.terminals]
+        self.fingers.update({prefix + name: count for name, count in other.fingers.items()})
 
     def names(self, net):
         return [terminal.name for terminal in self.terminals if terminal.net == net]
@@ -233,6 +236,61 @@ class Network:
         terminals = {name: root(node(*place)) for name, place in named.items()}
         resistors = [(root(a), root(b), ohm) for a, b, ohm in resistors if root(a) != root(b)]
         return terminals, resistors
+
+    def reduced(self, net, groups, sheets, cuts):
+        """The network seen from the terminal groups alone: [(group, group, ohm)] between every pair.
+
+        The terminals of a group are joined, and every other node is eliminated (Kron reduction),
+        so the resistors reproduce the drawn network exactly between the groups.
+        """
+        terminals, resistors = self.graph(net, sheets, cuts)
+        place = {}
+        for number, (name, members) in enumerate(groups.items()):
+            for member in members:
+                if member not in terminals:
+                    raise NetworkError(f"no {net} terminal named {member}")
+                place[terminals[member]] = number
+        # nodes that no group reaches are left out, so the elimination stays regular
+        neighbours = {}
+        for a, b, _ in resistors:
+            neighbours.setdefault(a, []).append(b)
+            neighbours.setdefault(b, []).append(a)
+        reached, frontier = set(place), list(place)
+        while frontier:
+            for other in neighbours.get(frontier.pop(), []):
+                if other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+        count = len(groups)
+        resistors = [(a, b, ohm) for a, b, ohm in resistors if a in reached]
+        size = count
+        for a, b, _ in resistors:
+            for node in (a, b):
+                if node not in place:
+                    place[node] = size
+                    size += 1
+        conductance = np.zeros((size, size))
+        for a, b, ohm in resistors:
+            i, j = place[a], place[b]
+            if i != j:
+                conductance[i, i] += 1 / ohm
+                conductance[j, j] += 1 / ohm
+                conductance[i, j] -= 1 / ohm
+                conductance[j, i] -= 1 / ohm
+        kept, inner = list(range(count)), list(range(count, size))
+        reduced = conductance[np.ix_(kept, kept)]
+        if inner:
+            reduced = reduced - conductance[np.ix_(kept, inner)] @ np.linalg.solve(
+                conductance[np.ix_(inner, inner)], conductance[np.ix_(inner, kept)])
+        names = list(groups)
+        links = []
+        for i in range(count):
+            if reduced[i, i] <= 0:
+                raise NetworkError(f"{net}: {names[i]} is connected to nothing")
+            for j in range(i + 1, count):
+                if -reduced[i, j] > 1e-9:
+                    links.append((names[i], names[j], -1 / reduced[i, j]))
+        return links
 
     def resistances(self, net, reference, targets, sheets, cuts):
         """Resistance from the terminal reference to each target terminal, in ohm."""

@@ -1,4 +1,6 @@
+import json
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -7,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import model
+import path_netlist
 import thresholds
 from ngspice_run import MeasurementError, run_deck
 
@@ -23,7 +26,7 @@ TITLE = "KOLSAR core_thresholds: in-core threshold and residue at the spread sta
 def transistor_states(settings):
     """Threshold, attenuation and transition level of every state, from staircase runs of the core."""
     def staircase(number):
-        text = thresholds.deck(TITLE, GROUPS[number], includes=(settings["header"], settings["netlist"]))
+        text = thresholds.deck(TITLE, GROUPS[number], includes=(settings["header"], settings["staircase_netlist"]))
         log = run_deck(text, settings["folder"], f"staircase_{number + 1}")
         return thresholds.by_state(thresholds.read_decisions(log))
 
@@ -39,6 +42,17 @@ def transistor_states(settings):
     if wrong:
         raise MeasurementError(f"decisions at trial {wrong} disagree with the threshold from the differential")
     return results
+
+
+def staircase_netlist(settings):
+    """The netlist of the staircase: signoff's own, or a copy with the drawn network named by KOLSAR_PATHS."""
+    network = os.environ.get("KOLSAR_PATHS", "").strip()
+    if not network:
+        return settings["netlist"]
+    copy = settings["folder"] / "cells_paths.spice"
+    data = json.loads(Path(network).read_text())
+    copy.write_text(path_netlist.rewrite(settings["netlist"].read_text(), data))
+    return copy
 
 
 # MODEL
@@ -73,10 +87,11 @@ def main():
     root = Path.cwd()
     try:
         settings = model.environment()
+        settings["staircase_netlist"] = staircase_netlist(settings)
         transistors = transistor_states(settings)
         printed = thresholds.kick_spread(transistors, settings["vref"])
         modelled, figures = model_levels(settings, root)
-    except (MeasurementError, OSError, ValueError) as error:
+    except (MeasurementError, OSError, ValueError, KeyError) as error:
         print(f"core_thresholds: {error}", file=sys.stderr)
         return 1
 

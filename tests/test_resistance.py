@@ -216,3 +216,34 @@ def test_printed_figures():
     resistance.print_paths(*resistance.paths(core(100, 90), VALUES), out)
     assert "vref_path_ohm = 17.600" in out.getvalue()
     assert "vss_path_ohm = 22.000" in out.getvalue()
+
+
+def test_reduced_star_becomes_a_triangle():
+    network = Network()
+    ends = {"a": (-10, 0), "b": (10, 0), "c": (0, 20)}
+    for x, y in ends.values():
+        network.wire("vref", "metal1", 0, 0, x, 0, 1.0) if y == 0 else network.wire("vref", "metal1", 0, 0, 0, y, 1.0)
+    for name, (x, y) in ends.items():
+        network.terminal(name, "vref", "metal1", x, y)
+    links = {(a, b): ohm for a, b, ohm in network.reduced("vref", {name: [name] for name in ends}, SHEETS, CUTS)}
+    r1, r2, r3 = 1.1, 1.1, 2.2
+    total = r1 * r2 + r2 * r3 + r3 * r1
+    assert links[("a", "b")] == pytest.approx(total / r3)
+    assert links[("a", "c")] == pytest.approx(total / r2)
+    assert links[("b", "c")] == pytest.approx(total / r1)
+
+
+def test_reduced_group_joins_its_terminals():
+    network = Network()
+    network.wire("vref", "metal3", 0, 0, 30, 0, 0.3)
+    network.terminal("pin", "vref", "metal3", 0, 0)
+    network.terminal("left", "vref", "metal3", 20, 0)
+    network.terminal("right", "vref", "metal3", 30, 0)
+    links = network.reduced("vref", {"pin": ["pin"], "decap": ["left", "right"]}, SHEETS, CUTS)
+    assert links == [("pin", "decap", pytest.approx(20 * 0.088 / 0.3))]
+
+
+def test_reduced_unknown_terminal_fails():
+    network = core(100, 90)
+    with pytest.raises(NetworkError, match="no vref terminal"):
+        network.reduced("vref", {"pin": ["pin"], "d9": ["d9 up"]}, SHEETS, CUTS)
