@@ -81,7 +81,7 @@ The datasheet is doc/datasheet.rst.
 
 ## Layout
 
-The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`. The core measures 210.2 um by 181.2 um (38,074 um2).
+The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit's own PCells (cmim, nmos, pmos, ptap1, ntap1) and draws every wire itself. `make layout` writes build/layout/dac.gds, which is never committed, and doc/dac_layout.png is made from it by `make doc/dac_layout.png`. The core measures 210.0 um by 182.5 um (38,322 um2).
 
 ![DAC core](doc/dac_layout.png)
 
@@ -91,11 +91,12 @@ The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit'
 - The bridge has a vss line on metal5 on each side, one towards the LSB units and one between its landing on top and the MSB units.
 - top_switch is drawn as two mirror halves about the inverter that makes rst_b, with ref's devices on the left and top's on the right. The top and ref lines share one channel track, and each descent lands at the mirror point of the other. The lsb reset device sits beside the inverter, and top_lsb's line runs from it to its own descent 12 um right of top's.
 - The channel of top_switch holds, from the PMOS side: vref, sample, vs, vss, top_lsb, vss, vcm, vss, top and ref, vss, rst_b, rst, vss. rst and rst_b are therefore an adjacent pair with vss between them and top or ref, every line that top and ref share a cell with has vss on each side, and sample and vs cross both halves alike.
-- The switches sit in three rows below the buses: top_switch with d7 to d5, d4 with the sample unit's switch and d3, and d2 to d0 with the reference-plate drivers. The rows are joined at their left ends, and the plate lines of the two lower rows rise to the buses on metal5. The PMOS band of every row is 8 um tall, the width of the plate up-driver.
-- The vref decoupling sits right of the middle row. It holds eight PMOS of 10 um by 10 um in two rows of four, with their wells, sources and drains on vref and their gates on vss. The gates of each column are joined across the middle of the block and strapped to the row's vss rail, and the sources and drains rise on metal2 to a vref strap at the top. The row's vref track continues into the block, and the n-well ties sit in the gaps between the columns.
+- The switches sit in three rows below the buses: top_switch with d7 to d5, d4 with the sample unit's switch and d3, and d2 to d0 with the reference-plate drivers. The rows' thin vref, vdd, vss, sample and vs lines are joined at their left ends, and the plate lines of the two lower rows rise to the buses on metal5. Cr's plate line steps left in the gap above the bottom row and rises beside the middle row's decoupling. The PMOS band of every row is 8 um tall, the width of the plate up-driver.
+- Every row carries a topmetal1 vref strap over its PMOS band and a topmetal1 vss strap over its rail. Each up-driver's source strip is widened and rises to the vref strap through a via stack, and the rail rises to the vss strap through a via stack beside each down-driver, under the reference-plate drivers and at the row's left end. Four topmetal2 lines join the vss straps (at both ends of the rows and under both arrays) and one joins the vref straps. The vref pin is labelled on that line where it crosses the middle row.
+- The vref decoupling sits right of the middle row (eight PMOS of 9 fingers) and right of the bottom row (two PMOS of 12 fingers), every finger 4.2 um wide and 2 um long, with wells, sources and drains on vref and gates on vss. The devices face each other in pairs of rows whose gates meet on a vss bus in the gap between them. Every source and drain strip rises through a via stack to a topmetal1 plate over the block that joins the row's vref strap, and n-well tie columns stand at both ends of every device.
 - The bridge is 5.725 um by 5.715 um, the size that scripts/bridge_size.py gives on the extraction, with no trim by hand. The script counts every capacitance from a bottom plate to top, ref and top_lsb, units and wiring alike, and the wiring between top_lsb and top.
 
-scripts/coupling_table.py sums the extraction's wiring from every net to top, ref and top_lsb; its table for this drawing is in doc/design_notes.rst. signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
+scripts/coupling_table.py sums the extraction's wiring from every net to top, ref and top_lsb; its table for this drawing is in doc/design_notes.rst. layout/dac.py records the vref and vss wires and via stacks that it draws, and `layout/dac.py OUT.gds --paths` prints the resistance of every path from the vref pin to an up-driver or a decoupling strip and from a reference-plate driver to a down-driver, at the typical and high-end sheet and via resistances of the kit's extraction deck (layout/resistance.py). The bench ref_paths holds the worst of each at 10 ohm. `make thresholds_paths CORNER=typical` runs core_thresholds on a copy of the extracted core with those networks added as resistors (scripts/path_netlist.py), outside CI. signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
 
 ## Model
 
