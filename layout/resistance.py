@@ -1,14 +1,3 @@
-"""Resistance of the drawn reference and ground network, from the shapes that layout/dac.py records.
-
-The model is one-dimensional. Every recorded wire is a straight strip of one layer, cut into
-segments at every point where something lands on it, and a segment costs the sheet resistance
-times its length over its width, centre to centre. A via stack costs the sum over its levels of
-one cut's resistance over the cuts drawn at that level, all cuts of a level taken in parallel.
-Pads inside a stack, contacts to diffusion and current crowding at the ends of a strip are left
-out. A strip that a device or a via column feeds along its whole length (a source strip, a rail
-under a long stack) is one node, so a terminal is that strip. Shapes that are not recorded
-(substrate, ties, parallel metal elsewhere) are left out, which can only raise a figure.
-"""
 import math
 import os
 import re
@@ -71,6 +60,15 @@ def kit_values(pdk_root=None):
 
 
 # RECORDED SHAPES
+# The model is one-dimensional. Every recorded wire is a straight strip of one layer, cut into
+# segments at every point where something lands on it, and a segment costs the sheet resistance
+# times its length over its width, centre to centre. A via stack costs the sum over its levels of
+# one cut's resistance over the cuts drawn at that level, all cuts of a level taken in parallel.
+# Pads inside a stack, contacts to diffusion and current crowding at the ends of a strip are left
+# out. A strip that a device or a via column feeds along its whole length (a source strip, a rail
+# under a long stack) is one node, so a terminal is that strip. Shapes that are not recorded
+# (substrate, ties, parallel metal elsewhere) are left out, which can only raise a figure.
+
 class Wire:
     def __init__(self, net, layer, x0, y0, x1, y1, width):
         if abs(x0 - x1) > TOLERANCE and abs(y0 - y1) > TOLERANCE:

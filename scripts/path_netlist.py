@@ -1,11 +1,3 @@
-"""A copy of a netlist whose extracted dac core has the drawn vref and vss networks added as resistors.
-
-The network comes from `layout/dac.py --network FILE`, reduced to the port and one node for each
-driver and decoupling device. Each device of the flat extraction is moved onto its node: an
-up-driver by its gate xswN_up_b, a down-driver by its gate xswN_down, a reference-plate driver by
-its gate on vdd and its drain on ref_plate, and the decoupling fingers, which are identical, in
-the order of the extraction, as many to each node as the drawing puts there.
-"""
 import argparse
 import json
 import re
@@ -46,6 +38,14 @@ def role(fields):
 
 
 def rewrite(text, network):
+    """A copy of a netlist whose extracted dac core has the drawn vref and vss networks added as resistors.
+
+    The network comes from `layout/dac.py --network FILE`, reduced to the port and one node for each
+    driver and decoupling device. Each device of the flat extraction is moved onto its node: an
+    up-driver by its gate xswN_up_b and a down-driver by its gate xswN_down, each with the other end on a plate line, a reference-plate driver by
+    its gate on vdd and its drain on ref_plate, and the decoupling fingers, which are identical, in
+    the order of the extraction, as many to each node as the drawing puts there.
+    """
     lines = text.splitlines()
     starts = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+dac\s", line, re.IGNORECASE)]
     if len(starts) != 1:
