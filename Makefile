@@ -48,7 +48,7 @@ sim: build venv
 logic: gates venv
 	$(PYTHON) scripts/logic_bench.py --out build/logic
 
-# The model at typical with nominal capacitors and comparator, no mismatch draw
+# The model at typical with nominal capacitors and comparator, no mismatch draw and no noise
 model: layout venv
 	$(SIGNOFF) sim signoff/kolsar.toml model --corner typical --samples 0
 

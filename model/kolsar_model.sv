@@ -36,6 +36,7 @@ module kolsar_model (
     real noise      = 0.0;     // comparator noise, rms
     real delay      = 2e-9;    // comparator decision time at a quarter-LSB residue
     real half_cycle = 500e-9;  // clk_cmp high time, the longest decision the register can store
+    real drop [0:3];           // sampled plates below vin while tracking, a cubic in vin (V, 1, 1/V, 1/V2)
     integer seed    = 1;
 
     // LOGIC
@@ -111,6 +112,10 @@ module kolsar_model (
                     "delay":       delay = value;
                     "half_cycle":  half_cycle = value;
                     "seed":        seed = $rtoi(value);
+                    "drop0":       drop[0] = value;
+                    "drop1":       drop[1] = value;
+                    "drop2":       drop[2] = value;
+                    "drop3":       drop[3] = value;
                     default:       $fatal(1, "kolsar_model: unknown parameter %0s in %s", name, file);
                 endcase
             end else if (count > 0)
@@ -215,19 +220,26 @@ module kolsar_model (
             plate[LSB][BL0 - i] = 46e-15 * (1 << i);
         end
         plate[TOP][BS] = 46e-15;
+        for (int power = 0; power < 4; power++)
+            drop[power] = 0.0;
         if ($value$plusargs("kolsar_params=%s", file))
             load(file);
         prepare();
     end
 
     // CHARGE ON THE FLOATING NODES
-    // Sampled when rst falls: top holds vcm against vin on the MSB side and cs, top_lsb holds
-    // vss against vss, and ref holds vcm. Each takes its own kT/C noise. After that the three
-    // nodes conserve charge while the plates move to the trial code.
+    // Sampled when rst falls: top holds vcm against the tracked input on the MSB side and cs,
+    // top_lsb holds vss against vss, and ref holds vcm. Each takes its own kT/C noise. After that
+    // the three nodes conserve charge while the plates move to the trial code. The tracked input
+    // is vin less the drop that the input path's leakage makes across the source and switches.
+    function automatic real tracked(input real level);
+        return level - (drop[0] + level * (drop[1] + level * (drop[2] + level * drop[3])));
+    endfunction
+
     always @(negedge rst) begin
         base = 0.0;
         for (int node = 0; node < 3; node++) begin
-            charge[node] = reset[node] - sampled[node] * vin
+            charge[node] = reset[node] - sampled[node] * tracked(vin)
                          + gaussian($sqrt(BOLTZMANN * temperature * total[node]));
             base += difference[node] * charge[node];
         end

@@ -29,8 +29,9 @@ def transistors(settings, root):
 
 
 def model_codes(settings, root, inputs):
-    """The same inputs converted by the model at the corner, with nominal capacitors."""
-    values, parameters = model.model_parameters(settings, mismatch=False)
+    """The same inputs converted by the nominal model at the corner, with the comparator's threshold in the core."""
+    threshold = model.core_threshold(settings["folder"], settings["header"], settings["netlist"])
+    values, parameters = model.model_parameters(settings, mismatch=False, threshold=threshold)
     _, codes = model.run_model(settings["folder"], root, values, inputs)
     return [int(code) for code in codes], parameters
 
@@ -58,7 +59,8 @@ def main():
     printed["code_diff_lsb"] = max(abs(a - b) for a, b in zip(transistor, codes))
     printed["model_error_lsb"] = max(abs(code - ideal_code(level, vref)) for code, level in zip(codes, inputs))
     printed.update({f"model_code_{number:02d}": code for number, code in enumerate(codes)})
-    for name in ("cmp_offset_mv", "cmp_delay_ns", "cmp_noise_uv", "ktc_uv", "attenuation"):
+    for name in ("cmp_offset_mv", "model_threshold_mv", "cmp_delay_ns", "cmp_noise_uv", "ktc_uv", "attenuation",
+                 "input_drop_uv"):
         printed[name] = parameters[name]
 
     for name, value in printed.items():

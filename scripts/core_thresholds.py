@@ -20,15 +20,17 @@ TITLE = "KOLSAR core_thresholds: in-core threshold and residue at the spread sta
 
 
 # TRANSISTORS
-def transistor_states(settings):
-    """Threshold, attenuation and transition level of every state, from staircase runs of the core."""
+def simulations(settings):
+    """The staircases, and the comparator's threshold in the core, on one thread a staircase."""
     def staircase(number):
         text = thresholds.deck(TITLE, GROUPS[number], includes=(settings["header"], settings["netlist"]))
         log = run_deck(text, settings["folder"], f"staircase_{number + 1}")
         return thresholds.by_state(thresholds.read_decisions(log))
 
+    # The threshold bench waits for the first staircase to finish.
     with ThreadPoolExecutor(len(GROUPS)) as pool:
         runs = [pool.submit(staircase, number) for number in range(len(GROUPS))]
+        core = pool.submit(model.core_threshold, settings["folder"], settings["header"], settings["netlist"])
     results = {}
     for run in runs:
         results.update(run.result())
@@ -38,7 +40,7 @@ def transistor_states(settings):
     wrong = [state for state in CARRIES if results[state]["conflicts"]]
     if wrong:
         raise MeasurementError(f"decisions at trial {wrong} disagree with the threshold from the differential")
-    return results
+    return results, core.result()
 
 
 # MODEL
@@ -53,10 +55,9 @@ def model_step(codes, carry, levels):
     return (levels[first - 1] + levels[first]) / 2
 
 
-def model_levels(settings, root):
-    """Transition level (V) of each carry in the model without mismatch or noise, and its figures."""
-    values, figures = model.model_parameters(settings, mismatch=False)
-    values.update(noise=0.0, temperature=0.0)
+def model_levels(settings, root, threshold):
+    """Transition level (V) of each carry in the nominal model with the in-core threshold, and its figures."""
+    values, figures = model.model_parameters(settings, mismatch=False, threshold=threshold)
     lsb = settings["vref"] / (1 << thresholds.BITS)
     count = int(round(MODEL_SPAN / MODEL_STEP))
     offsets = np.arange(-count, count + 1) * MODEL_STEP
@@ -73,9 +74,9 @@ def main():
     root = Path.cwd()
     try:
         settings = model.environment()
-        transistors = transistor_states(settings)
+        transistors, threshold = simulations(settings)
         printed = thresholds.kick_spread(transistors, settings["vref"])
-        modelled, figures = model_levels(settings, root)
+        modelled, figures = model_levels(settings, root, threshold)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"core_thresholds: {error}", file=sys.stderr)
         return 1
@@ -91,6 +92,8 @@ def main():
     printed["carry_attenuation"] = float(np.mean([transistors[carry]["attenuation"] for carry in CARRIES]))
     printed["model_attenuation"] = figures["attenuation"]
     printed["model_cmp_offset_mv"] = figures["cmp_offset_mv"]
+    printed["model_threshold_mv"] = figures["model_threshold_mv"]
+    printed["model_drop_uv"] = figures["input_drop_uv"]
     printed["run_s"] = time.monotonic() - began
     for name, value in printed.items():
         if not math.isfinite(value):

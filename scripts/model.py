@@ -15,6 +15,7 @@ BOLTZMANN = 1.380649e-23
 BITS = 8
 PERIOD = 10e-6
 HITS_PER_CODE = 70      # ramp samples per LSB, for at least 64 hits a code after gain error
+NOMINAL_HITS = 700      # for the noiseless nominal run, to read the static DNL within 0.0015 LSB
 RAMP_MARGIN = 2         # LSB beyond each end of the transfer
 SINE_SAMPLES = 4096
 SINE_CYCLES = 401
@@ -503,6 +504,188 @@ def comparator_figures(folder, header, netlist, vcm, pin_p, pin_n, quarter, step
     return {"threshold": (low + high) / 2, "delay": max(rise, fall) * 1e-9, "noise": noise_uv * 1e-6}
 
 
+# INPUT PATH WHILE TRACKING
+# The off drivers of the five plates on vs leak at fast_hot, so the plates track a few tens of uV
+# away from the source. The deck holds the tracking state at each input level, and the model takes
+# the plates' level below the source, weighed by their capacitance, as a cubic in vin.
+SOURCE_RESISTANCE = 1e3     # input source of the transistor benches
+TRACK_LEVELS = 9            # input levels from vss to vref
+SAMPLED = ("bm3", "bm2", "bm1", "bm0", "bs")
+
+TRACKING_DECK = """KOLSAR model: input current and plate levels while tracking
+.include "{header}"
+.include "{netlist}"
+
+* TRACKING STATE
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vref}}
+vcm vcm 0 {{vref/2}}
+vsample sample 0 {{vdd}}
+vrst rst 0 {{vdd}}
+vd7 d7 0 0
+vd6 d6 0 0
+vd5 d5 0 0
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+* INPUT PATH
+vin_source vin_source 0 0
+rin vin_source vin {resistance:g}
+xsample vin vs sample vdd 0 sample_switch
+xdac vs vref vcm sample rst d7 d6 d5 d4 d3 d2 d1 d0 top ref vdd 0 dac
+
+* The nodes between off devices have no other path.
+.option rshunt=1e12
+
+.control
+{levels}
+.endc
+.end
+"""
+
+
+def tracking_deck(header, netlist, vref):
+    lines = []
+    for index in range(TRACK_LEVELS):
+        lines += [f"alter vin_source dc = {vref * index / (TRACK_LEVELS - 1):.6g}", "op",
+                  f"let level_{index} = v(vin_source)", f"let current_{index} = -i(vin_source)"]
+        lines += [f"let {plate}_{index} = v(xdac.{plate})" for plate in SAMPLED]
+        lines.append("print " + " ".join([f"level_{index}", f"current_{index}"] +
+                                         [f"{plate}_{index}" for plate in SAMPLED]))
+    return TRACKING_DECK.format(header=header, netlist=netlist, resistance=SOURCE_RESISTANCE, levels="\n".join(lines))
+
+
+def input_path(printed, weights):
+    """Input current (A) and the plates' weighted level below the source (V) at each input level."""
+    total = sum(weights.values())
+    if total <= 0:
+        raise MeasurementError("the sampled plates have no capacitance")
+    levels, currents, drops = [], [], []
+    for index in range(TRACK_LEVELS):
+        names = [f"level_{index}", f"current_{index}"] + [f"{plate}_{index}" for plate in SAMPLED]
+        level, current, *plates = needed(printed, names, "tracking")
+        levels.append(level)
+        currents.append(current)
+        drops.append(level - sum(weights[plate] * value for plate, value in zip(SAMPLED, plates)) / total)
+    levels = np.array(levels)
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the tracking run's input levels do not rise")
+    if max(abs(value) for value in drops) > 1e-3:
+        raise MeasurementError(f"the plates track {max(drops, key=abs) * 1e3:.3g} mV from the source")
+    return levels, np.array(currents), np.array(drops)
+
+
+def tracking_drop(folder, header, netlist, vref, weights):
+    """The model's cubic for the plates' level below vin, and the input current's extremes (A)."""
+    printed = simulate(tracking_deck(header, netlist, vref), folder, "tracking")
+    levels, currents, drops = input_path(printed, weights)
+    cubic = np.polyfit(levels, drops, 3)[::-1]
+    return cubic, currents.min(), currents.max(), np.abs(drops).max()
+
+
+# IN-CORE THRESHOLD
+# The comparator on the extracted DAC core, held at one trial code, so that its kick leaves top
+# through the plates, their drivers and the vref pin's 100 Ohm, and ref through Cr and its plate's
+# drivers, as in a conversion. The residue is set through bench switches that open before the
+# clk_cmp edge, and bisected to the decision's threshold.
+CORE_CODE = 128         # halfway through the in-core thresholds of trials 16 to 254 at fast_hot
+CORE_RANGE = 2e-3       # V either side of zero
+CORE_STEPS = 9          # 8 uV
+
+CORE_DECK = """KOLSAR model: comparator threshold in the DAC core
+.include "{header}"
+.include "{netlist}"
+.param vfirst=0
+.param vcmin={{vref/2}}
+.csparam supply={{vdd}}
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {{vdd}}
+vref_source vref_source 0 {{vref}}
+rref vref_source vref 100
+vcm vcm_source 0 {{vcmin}}
+rvcm vcm_source vcm 100
+vvs vs_source 0 {{vcmin}}
+rvs vs_source vs 1k
+
+* HOLD STATE
+* rst resets top, top_lsb and ref, then falls while the bench switches still hold top and ref.
+vsample sample_source 0 0
+rsample sample_source sample 100
+vrst rst_source 0 pwl(0 {{vdd}} 4n {{vdd}} 6n 0)
+rrst rst_source rst 100
+{bits}
+
+* RESIDUE
+vtop src_p 0 {{vcmin+vfirst/2}}
+vref_node src_n 0 {{vcmin-vfirst/2}}
+vhold hold 0 pwl(0 1 9n 1 9.1n 0)
+stop src_p top hold 0 release
+sref src_n ref hold 0 release
+.model release sw vt=0.5 vh=0 ron=1k roff=1e15
+
+* COMPARATOR
+vclk clk_source 0 pwl(0 0 10n 0 10.1n {{vdd}})
+rclk clk_source clk_cmp 100
+ven en_source 0 pwl(0 0 1n 0 3n {{vdd}})
+ren en_source cmp_en 100
+xdac vs vref vcm sample rst d7 d6 d5 d4 d3 d2 d1 d0 top ref vdd 0 dac
+xcmp top ref clk_cmp cmp_en cmp vdd 0 comparator
+ccmp cmp 0 5f
+
+* The comparator's inner nodes hold under 1 fC, so the step is capped through the decision.
+.tran 20p 16n 0 20p
+
+.control
+save v(cmp)
+let trip = supply/2
+set trip = $&trip
+set low = {low}
+set high = {high}
+repeat {steps}
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  alterparam vfirst = $middle
+  reset
+  run
+  meas tran decided find v(cmp) at=15.9n > /dev/null
+  if decided gt $trip
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+let core_low = $low
+let core_high = $high
+print core_low core_high
+.endc
+.end
+"""
+
+
+def core_deck(header, netlist, code=CORE_CODE):
+    if not 0 <= code < 1 << BITS:
+        raise MeasurementError(f"{code} is no trial code")
+    bits = []
+    for position in range(BITS - 1, -1, -1):
+        level = "{vdd}" if code >> position & 1 else "0"
+        bits += [f"vd{position} d{position}_source 0 {level}", f"rd{position} d{position}_source d{position} 100"]
+    return CORE_DECK.format(header=header, netlist=netlist, bits="\n".join(bits), low=-CORE_RANGE,
+                            high=CORE_RANGE, steps=CORE_STEPS)
+
+
+def core_threshold(folder, header, netlist, code=CORE_CODE):
+    """The comparator's threshold in the DAC core at a trial code (V, top against ref)."""
+    printed = simulate(core_deck(header, netlist, code), folder, "core_threshold")
+    low, high = needed(printed, ["core_low", "core_high"], "core_threshold")
+    if high <= low or low <= -CORE_RANGE * (1 - 1e-9) or high >= CORE_RANGE * (1 - 1e-9):
+        raise MeasurementError(f"the threshold in the core lies beyond {CORE_RANGE * 1e3:g} mV")
+    return (low + high) / 2
+
+
 # ARRAY SOLUTION
 def solve(values):
     """Top minus ref per volt of vin and its kT/C noise, from the same equations as the model."""
@@ -568,8 +751,12 @@ def environment():
     return settings
 
 
-def model_parameters(settings, mismatch):
-    """The parameter file's values at the run's corner, and the figures they came from."""
+def model_parameters(settings, mismatch, threshold=None):
+    """The parameter file's values at the run's corner, and the figures they came from.
+
+    A threshold (V, top against ref) given from the comparator in the core replaces the
+    comparator's own.
+    """
     folder = settings["folder"]
     netlist = settings["netlist"].read_text()
     law = kit_law(settings["pdk_root"], settings["cap"])
@@ -593,10 +780,22 @@ def model_parameters(settings, mismatch):
 
     # The comparator's threshold is where top minus ref flips it, so the offset that the
     # model adds to top minus ref has the other sign.
-    values.update(offset=-comparator["threshold"], noise=comparator["noise"], delay=comparator["delay"],
+    decided = comparator["threshold"] if threshold is None else threshold
+    values.update(offset=-decided, noise=comparator["noise"], delay=comparator["delay"],
                   half_cycle=PERIOD / 20, seed=settings["seed"] or 1)
+
+    # INPUT PATH
+    weights = {plate: values[plate_name("top", plate)] for plate in SAMPLED}
+    cubic, least, most, widest = tracking_drop(folder, settings["header"], settings["netlist"], vref, weights)
+    values.update({f"drop{power}": coefficient for power, coefficient in enumerate(cubic)})
+
+    # The transistors are noiseless in a transient, so a nominal run, which is compared with them
+    # or held to the static solve of the array, carries neither comparator noise nor kT/C.
+    if not mismatch:
+        values.update(noise=0.0, temperature=0.0)
     figures = {
         "cmp_offset_mv": comparator["threshold"] * 1e3,
+        "model_threshold_mv": decided * 1e3,
         "cmp_delay_ns": comparator["delay"] * 1e9,
         "cmp_noise_uv": comparator["noise"] * 1e6,
         "ktc_uv": array["ktc"] * 1e6,
@@ -605,14 +804,17 @@ def model_parameters(settings, mismatch):
         "c_bridge_ff": values["c_bridge"] * 1e15,
         "c_top_lsb_ff": values["c_top_lsb"] * 1e15,
         "c_code_lines_af": code_lines * 1e18,
+        "input_current_min_na": least * 1e9,
+        "input_current_max_na": most * 1e9,
+        "input_drop_uv": widest * 1e6,
     }
     return values, figures
 
 
-def ramp(vref, offset_lsb):
+def ramp(vref, offset_lsb, hits=HITS_PER_CODE):
     lsb = vref / (1 << BITS)
     margin = (RAMP_MARGIN + abs(offset_lsb)) * lsb
-    samples = math.ceil(HITS_PER_CODE * (vref + 2 * margin) / lsb)
+    samples = math.ceil(hits * (vref + 2 * margin) / lsb)
     return -margin, (vref + 2 * margin) / (samples - 1), samples
 
 
@@ -623,10 +825,11 @@ def main():
         settings = environment()
         # Without a seed the row has no samples (adc_dc, or a nominal run), and no
         # capacitor mismatch is drawn.
-        values, figures = model_parameters(settings, mismatch=settings["seed"] is not None)
+        sampled = settings["seed"] is not None
+        values, figures = model_parameters(settings, mismatch=sampled)
         vref = values["vref"]
         offset_lsb = values["offset"] / figures["attenuation"] / (vref / (1 << BITS))
-        start, step, count = ramp(vref, offset_lsb)
+        start, step, count = ramp(vref, offset_lsb, HITS_PER_CODE if sampled else NOMINAL_HITS)
         levels = [start + step * index for index in range(count)]
         amplitude = vref / 2 * 10 ** (SINE_LEVEL_DB / 20)
         cycles = coherent_cycles(SINE_SAMPLES, SINE_CYCLES)

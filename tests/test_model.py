@@ -157,7 +157,8 @@ def reference_code(values, vin):
     total = np.array([ground[n] + couple[n].sum() + sum(plate(node, p) for p in plates) for n, node in enumerate(nodes)])
     matrix = np.diag(total) - couple
     held = np.array([values["vcm"], 0.0, values["vcm"]])
-    charge = matrix @ held - vin * np.array([sum(plate(node, p) for p in plates[:5]) for node in nodes])
+    tracked = vin - sum(values.get(f"drop{power}", 0.0) * vin ** power for power in range(4))
+    charge = matrix @ held - tracked * np.array([sum(plate(node, p) for p in plates[:5]) for node in nodes])
 
     code = 0
     for bit in range(7, -1, -1):
@@ -177,7 +178,8 @@ def test_model_matches_its_equations(tmp_path):
     values = ideal_values(c_top=120e-15, c_top_lsb=30e-15, c_ref_par=90e-15, c_top_ref=60e-15, c_lsb_ref=15e-15,
                           c_bridge=1.3 * UNIT, c_bm2=4.2 * UNIT, c_bl3=7.5 * UNIT, c_top_bl2=8e-15,
                           c_lsb_bm3=6e-15, c_lsb_bs=3e-15, c_ref_bm3=10e-15, c_ref_bs=4e-15, c_ref_bl1=5e-15)
-    values.update(temperature=0.0, vref=1.0, vcm=0.5, offset=1.5e-3, noise=0.0, delay=1e-9, half_cycle=500e-9, seed=1)
+    values.update(temperature=0.0, vref=1.0, vcm=0.5, offset=1.5e-3, noise=0.0, delay=1e-9, half_cycle=500e-9, seed=1,
+                  drop0=-0.8e-3, drop1=2.1e-3, drop2=-1.2e-3, drop3=0.9e-3)
     inputs = list(np.linspace(-0.01, 1.01, 97)) + [(code + 0.5) / 256 for code in (2, 19, 136, 253)]
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
@@ -185,6 +187,20 @@ def test_model_matches_its_equations(tmp_path):
     expected = [reference_code(values, vin) for vin in inputs]
     assert list(codes) == expected
     assert len(set(expected)) > 50
+
+
+def test_model_takes_the_input_drop(tmp_path):
+    """Plates tracking below vin raise every transition by the drop there."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    values = ideal_values()
+    values.update(temperature=0.0, vref=1.0, vcm=0.5, offset=0.0, noise=0.0, delay=1e-9, half_cycle=500e-9, seed=1)
+    # A drop of 0.3 LSB at vss rising to 0.7 LSB at vref
+    values.update(drop0=0.3 / 256, drop1=0.4 / 256, drop2=0.0, drop3=0.0)
+    inputs = [(code + 0.2) / 256 for code in (16, 128, 240)] + [(code + 0.8) / 256 for code in (16, 128, 240)]
+    _, codes = model.run_model(tmp_path, ROOT, values, inputs)
+    assert list(codes) == [15, 127, 239, 16, 128, 240]
+    assert list(codes) == [reference_code(values, vin) for vin in inputs]
 
 
 # COMPARATOR FIGURES
@@ -241,3 +257,103 @@ def test_cmp_noise_is_the_model_deck():
     assert body == model.COMPARATOR_DECK.split("\n", 1)[1].format(
         includes="", vcm="{vref/2}", pin_p="0.8p", pin_n="0.8p", quarter="0.00082", low=-model.OFFSET_RANGE,
         high=model.OFFSET_RANGE, steps=model.OFFSET_STEPS, step=model.COMPARATOR_STEP)
+
+
+# INPUT PATH
+WEIGHTS = {"bm3": 8.0, "bm2": 4.0, "bm1": 2.0, "bm0": 1.0, "bs": 1.0}
+
+
+def tracking_printed(drop, levels=None, plates=None):
+    """Printed values of a tracking run whose plates sit drop(level) below the source, bm3 twice as far."""
+    levels = np.linspace(0, 1, model.TRACK_LEVELS) if levels is None else levels
+    printed = {}
+    for index, level in enumerate(levels):
+        printed[f"level_{index}"] = level
+        printed[f"current_{index}"] = (level - 0.5) * 40e-9
+        for plate in model.SAMPLED:
+            printed[f"{plate}_{index}"] = level - drop(level) * (2 if plate == "bm3" else 1)
+    return printed
+
+
+def test_input_path_weighs_the_plates():
+    levels, currents, drops = model.input_path(tracking_printed(lambda level: 20e-6 + 30e-6 * level), WEIGHTS)
+    # bm3 carries 8 of 16 units and drops twice as far, so the weighted drop is 1.5 times the others'
+    assert drops[0] == pytest.approx(1.5 * 20e-6)
+    assert drops[-1] == pytest.approx(1.5 * 50e-6)
+    assert currents[0] == pytest.approx(-20e-9) and currents[-1] == pytest.approx(20e-9)
+
+
+def test_plates_above_the_source_give_a_negative_drop():
+    _, _, drops = model.input_path(tracking_printed(lambda level: -10e-6), WEIGHTS)
+    assert np.allclose(drops, -15e-6)
+
+
+def test_tracking_drop_fits_a_cubic(monkeypatch, tmp_path):
+    def drop(level):
+        return -22e-6 + 134e-6 * level - 167e-6 * level ** 2 + 106e-6 * level ** 3
+
+    monkeypatch.setattr(model, "simulate", lambda deck, folder, name: tracking_printed(drop))
+    equal = {plate: 1.0 for plate in model.SAMPLED}
+    cubic, least, most, widest = model.tracking_drop(tmp_path, "header.spice", "cells.spice", 1.0, equal)
+    # bm3 drops twice as far as the other four, so the mean is 1.2 times the drop
+    assert cubic[0] == pytest.approx(1.2 * -22e-6, rel=1e-6) and cubic[3] == pytest.approx(1.2 * 106e-6, rel=1e-6)
+    assert least == pytest.approx(-20e-9) and most == pytest.approx(20e-9)
+    assert widest == pytest.approx(1.2 * drop(1.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "falling", "far"])
+def test_garbled_tracking_run_fails(change):
+    printed = tracking_printed(lambda level: 20e-6)
+    if change == "missing":
+        del printed["bs_4"]
+    elif change == "nan":
+        printed["current_2"] = float("nan")
+    elif change == "falling":
+        printed["level_3"] = 0.9
+    else:
+        printed["bm0_5"] = printed["level_5"] - 0.05
+    with pytest.raises(MeasurementError):
+        model.input_path(printed, WEIGHTS)
+
+
+def test_tracking_deck_holds_the_tracking_state():
+    deck = model.tracking_deck("header.spice", "cells.spice", 1.0)
+    assert "vsample sample 0 {vdd}" in deck and "vrst rst 0 {vdd}" in deck
+    assert "rin vin_source vin 1000" in deck
+    assert "alter vin_source dc = 0\n" in deck and "alter vin_source dc = 1\n" in deck
+    assert deck.count("\nop\n") == model.TRACK_LEVELS
+    assert "print level_8 current_8 bm3_8 bm2_8 bm1_8 bm0_8 bs_8" in deck
+
+
+# IN-CORE THRESHOLD
+@pytest.mark.parametrize("code, high", [(128, {7}), (240, {7, 6, 5, 4}), (1, {0}), (0, set())])
+def test_core_deck_sets_the_code(code, high):
+    deck = model.core_deck("header.spice", "cells.spice", code)
+    for position in range(8):
+        level = "{vdd}" if position in high else "0"
+        assert f"vd{position} d{position}_source 0 {level}\n" in deck
+    assert ".tran 20p 16n 0 20p" in deck and "repeat 9" in deck
+
+
+def test_core_deck_of_no_code_fails():
+    with pytest.raises(MeasurementError):
+        model.core_deck("header.spice", "cells.spice", 256)
+
+
+def core_run(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(model, "simulate", lambda deck, folder, name: printed)
+    return model.core_threshold(tmp_path, "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("low, high", [(-0.254e-3, -0.246e-3), (0.100e-3, 0.108e-3)])
+def test_core_threshold_is_the_bracket_centre(monkeypatch, tmp_path, low, high):
+    assert core_run(monkeypatch, tmp_path, {"core_low": low, "core_high": high}) == pytest.approx((low + high) / 2)
+
+
+@pytest.mark.parametrize("printed", [{"core_low": -0.3e-3}, {"core_low": 1.992e-3, "core_high": 2e-3},
+                                     {"core_low": -2e-3, "core_high": -1.992e-3},
+                                     {"core_low": 0.1e-3, "core_high": 0.05e-3},
+                                     {"core_low": float("nan"), "core_high": 0.0}])
+def test_core_threshold_fails_on_bad_output(monkeypatch, tmp_path, printed):
+    with pytest.raises(MeasurementError):
+        core_run(monkeypatch, tmp_path, printed)
