@@ -99,21 +99,23 @@ scripts/coupling_table.py sums the extraction's wiring from every net to top, re
 
 ## Model
 
-model/kolsar_model.sv is a real-number SystemVerilog model of the converter around the unchanged rtl/sar_logic.sv. It samples vin when rst falls, with the kT/C noise of top, top_lsb and ref, solves the charge equations of the three floating nodes at each trial code, and lets the comparator decide top against ref plus its offset and noise after its decision time. It runs in Icarus. Without a parameter file it is the ideal converter.
+model/kolsar_model.sv is a real-number SystemVerilog model of the converter around the unchanged rtl/sar_logic.sv. It samples vin when rst falls, less the drop that the input path's leakage makes while tracking, with the kT/C noise of top, top_lsb and ref, solves the charge equations of the three floating nodes at each trial code, and lets the comparator decide top against ref plus its offset and noise after its decision time. It runs in Icarus. Without a parameter file it is the ideal converter.
 
 The model bench (scripts/model.py) sets the model up at the run's corner and mismatch sample:
 
 - Every plate's capacitance comes from the cap_cmim instances of the extracted DAC that signoff hands the bench, at the corner's cap setting of the kit's models, with the extracted wiring folded onto the plates, onto the couplings between top, top_lsb and ref, or to ground. The device capacitance of the three nodes in the hold state comes from an AC run of the extracted core with the comparator.
 - Each unit's mismatch is drawn from the run's seed by the law of the kit's capacitor mismatch library (subcircuit cap_cmim), 1% over the square root of the area in um2.
 - The comparator's threshold, its decision time at a quarter-LSB residue and its noise estimate (.noise, input pairs and second stage) come from one short ngspice run of the schematic comparator through the same header, so they carry the same sample's transistor mismatch. The run holds its time step to 0.02 ns through every decision and bisects the threshold to 20 uV.
+- The drop comes from an operating-point run of sample_switch and the extracted DAC core in the tracking state, fed through the benches' 1 kOhm source, at nine input levels from vss to vref. The model takes the plates' level below the source, weighed by their capacitance, as a cubic in vin, and the bench prints the input current's extremes (input_current_min_na, input_current_max_na).
 
 It then converts a ramp of 70 samples a code from 2 LSB below zero to 2 LSB above full scale (code-density DNL and endpoint INL) and a coherent sine of 401 cycles in 4096 samples at -0.3 dBFS (SNDR and ENOB), and prints the offset and gain error as well. scripts/linearity.py holds the measurement, with its tests in tests/test_linearity.py. adc_dc (scripts/adc_dc.py) converts the 16 DC inputs with the transistor converter and then with the model at the same corner, without mismatch, and prints both code lists, the transistors' code error and the largest difference between the two.
 
-The row dnl_nominal runs the model once a corner with nominal capacitors and comparator. Code centres cannot show a disagreement under half an LSB, so core_thresholds (scripts/core_thresholds.py, with the staircase deck and its measurement in scripts/thresholds.py) holds the model to the transistors below that:
+The row dnl_nominal runs the model once a corner with nominal capacitors and comparator, with comparator noise and kT/C off, since the transistors are noiseless in a transient. Its ramp has 700 samples a code, so the code-density DNL reads the static DNL of the extracted array within 0.0015 LSB. The rows over 30 mismatch samples (dnl, inl, sndr) keep both noises and 70 samples a code. Code centres cannot show a disagreement under half an LSB, so core_thresholds (scripts/core_thresholds.py, with the staircase deck and its measurement in scripts/thresholds.py) holds the model to the transistors below that:
 
 - Three staircase decks of the extracted core, run side by side, walk each conversion through its earlier trials at the real cycle timing to one of seven code states (trials 16, 32, 64, 128, 192, 240 and 254) and decide four residues around the trial level there. The time step is held to 20 ps through each deciding clk_cmp edge by breakpoints.
 - The comparator's threshold in the core at each state is where the first stage's differential, read when its common mode passes vdd/2, is zero, bounded by the decisions. kick_spread is its spread over trials 16, 128, 240 and 254.
 - The transition level at each major carry is T = vin + (r - theta)/a, from the residue r before the carry's decision, the in-core threshold theta and the top plate's attenuation a. The model gives its own as the input where its code reaches the carry in a staircase of 0.002 LSB, without mismatch or noise. model_transitions is the worst difference.
+- The nominal model in core_thresholds and in adc_dc takes the comparator's threshold in the core in place of the comparator's own. A deck of the comparator on the extracted DAC core held at trial 128 (scripts/model.py, core_threshold) sets the residue through bench switches that open before the clk_cmp edge, and bisects the decision to 8 uV. core_thresholds runs it on the first thread that its staircases free, and adc_dc after its four decks.
 
 ## Logic
 
