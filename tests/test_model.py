@@ -357,3 +357,43 @@ def test_core_threshold_is_the_bracket_centre(monkeypatch, tmp_path, low, high):
 def test_core_threshold_fails_on_bad_output(monkeypatch, tmp_path, printed):
     with pytest.raises(MeasurementError):
         core_run(monkeypatch, tmp_path, printed)
+
+
+# PARAMETERS
+def fake_parameters(monkeypatch, tmp_path, mismatch, threshold=None):
+    values = ideal_values()
+    monkeypatch.setattr(model, "kit_law", lambda root, setting: FLAT)
+    monkeypatch.setattr(model, "array_capacitance", lambda text, law, temperature, generator=None: (dict(values), 0.0))
+    monkeypatch.setattr(model, "device_capacitance", lambda folder, header, netlist: {
+        "device_top": 20e-15, "device_lsb": 5e-15, "device_ref": 20e-15, "comparator_top": 10e-15,
+        "comparator_ref": 10e-15})
+    monkeypatch.setattr(model, "comparator_figures", lambda *args, **kwargs: {
+        "threshold": 0.4e-3, "delay": 1.2e-9, "noise": 425e-6})
+    monkeypatch.setattr(model, "tracking_drop", lambda *args: (np.array([1e-6, 2e-6, 3e-6, 4e-6]), -2e-9, 1e-9, 10e-6))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    settings = {"folder": tmp_path, "header": "header.spice", "netlist": netlist, "vdd": 1.2, "vref": 1.0,
+                "temp": 27.0, "cap": "typ", "pdk_root": "", "seed": 5 if mismatch else None}
+    return model.model_parameters(settings, mismatch, threshold)
+
+
+def test_nominal_parameters_carry_no_noise(monkeypatch, tmp_path):
+    values, figures = fake_parameters(monkeypatch, tmp_path, mismatch=False)
+    assert values["noise"] == 0.0 and values["temperature"] == 0.0
+    assert values["offset"] == pytest.approx(-0.4e-3)
+    assert figures["cmp_noise_uv"] == pytest.approx(425.0)
+    assert [values[f"drop{power}"] for power in range(4)] == [1e-6, 2e-6, 3e-6, 4e-6]
+
+
+def test_sampled_parameters_keep_their_noise(monkeypatch, tmp_path):
+    values, _ = fake_parameters(monkeypatch, tmp_path, mismatch=True)
+    assert values["noise"] == pytest.approx(425e-6)
+    assert values["temperature"] == pytest.approx(300.15)
+
+
+@pytest.mark.parametrize("threshold", [-0.25e-3, 0.1e-3])
+def test_threshold_in_the_core_replaces_the_comparators_own(monkeypatch, tmp_path, threshold):
+    values, figures = fake_parameters(monkeypatch, tmp_path, mismatch=False, threshold=threshold)
+    assert values["offset"] == pytest.approx(-threshold)
+    assert figures["model_threshold_mv"] == pytest.approx(threshold * 1e3)
+    assert figures["cmp_offset_mv"] == pytest.approx(0.4)
