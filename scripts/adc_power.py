@@ -6,7 +6,7 @@ from pathlib import Path
 
 from conversions import MeasurementError, column, crossings, read_code, read_table, value_at
 from ngspice_run import run_deck
-from write_adc_decks import COSIM_MODEL, cosim_include
+from write_adc_decks import COSIM_MODEL, TABLE_DIGITS, cosim_include
 
 CODE = 136  # near mid-scale, one of the adc_dc inputs
 WAKE = 2e-6
@@ -116,6 +116,7 @@ save v(vdd) v(vref_source) v(clk) v(en) v(cmp) v(done) {DOUT} i(vdd) i(vref_sour
 run
 set wr_singlescale
 set wr_vecnames
+{TABLE_DIGITS}
 let vdd_current = -i(vdd)
 let vref_current = -i(vref_source)
 let buffer_current = -i(vbuffers)
@@ -152,6 +153,7 @@ save v(vdd) v(clk_source) v(cmp_source) v(done) {DOUT} i(vdd) i(vclk) i(vcmp)
 run
 set wr_singlescale
 set wr_vecnames
+{TABLE_DIGITS}
 let logic_current = -i(vdd)
 let input_power = -v(clk_source)*i(vclk) - v(cmp_source)*i(vcmp)
 wrdata logic_{setting}.txt v(vdd) v(done) {DOUT} logic_current input_power

@@ -50,6 +50,11 @@ cdout1 dout1 0 10f
 cdout0 dout0 0 10f
 """
 
+# wrdata prints 9 significant digits unless told otherwise, and two time points closer than that printed
+# as one. Every table takes 17, which tells any two doubles apart. .options numdgt did not reach wrdata
+# in ngspice 45, so the variable is set in the control block.
+TABLE_DIGITS = "set numdgt=16"
+
 SAVED = "v(rst) v(done) v(en) v(vin_source) v(vref_source) v(xcore.vcm) " + " ".join(f"v(dout{bit})" for bit in range(8))
 
 
@@ -75,6 +80,7 @@ run
 let vcm = v(xcore.vcm)
 set wr_singlescale
 set wr_vecnames
+{TABLE_DIGITS}
 wrdata {table} v(rst) v(done) v(en) v(vin_source) v(vref_source) vcm {" ".join(f"v(dout{bit})" for bit in range(8))}
 meas tran top_lsb_min_v min v(xcore.xdac.top_lsb)
 meas tran top_lsb_max_v max v(xcore.xdac.top_lsb)

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import conversions  # noqa: E402
+import write_adc_decks  # noqa: E402
 
 VDD = 1.2
 
@@ -132,3 +133,28 @@ def test_vcm_at_sampling_instants(tmp_path):
     assert math.isclose(printed["vcm_sample_min_v"], 0.415, abs_tol=1e-3)
     assert math.isclose(printed["vcm_sample_max_v"], 0.515, abs_tol=1e-3)
     assert printed["vcm_wake_max_v"] < printed["vcm_sample_min_v"]
+
+
+
+# PRINTED PRECISION
+def close_times(path, digits):
+    """A table whose time column holds two instants 10 fs apart, printed as wrdata does with numdgt=digits."""
+    times = [33.0e-6, 33.002e-6, 33.002e-6 + 1e-14, 33.1e-6]
+    rows = [f" {t:.{digits}e}  {level:.{digits}e} " for t, level in zip(times, (0.0, 0.0, 0.5, 1.0))]
+    path.write_text(" time  v(rst) \n" + "\n".join(rows) + "\n")
+    return path, times
+
+
+def test_times_equal_at_the_default_precision_fail(tmp_path):
+    path, _ = close_times(tmp_path / "short.txt", 8)
+    assert path.read_text().count("3.30020000e-05") == 2
+    with pytest.raises(conversions.MeasurementError, match="does not rise"):
+        conversions.read_table(path)
+
+
+def test_times_at_the_decks_precision_are_read(tmp_path):
+    digits = int(write_adc_decks.TABLE_DIGITS.split("=")[1])
+    path, times = close_times(tmp_path / "full.txt", digits)
+    table = conversions.read_table(path)
+    assert table["time"] == times
+    assert table["time"][2] - table["time"][1] == pytest.approx(1e-14, rel=1e-3)

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import adc_power  # noqa: E402
 import ngspice_run  # noqa: E402
 import write_adc_decks  # noqa: E402
 from ngspice_run import MeasurementError  # noqa: E402
@@ -104,3 +105,44 @@ def test_adc_wake_deck_wakes_once_for_its_code():
     assert "vin vin_source 0 {253.5*vref/256}" in deck
     stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
     assert stop == pytest.approx(4e-6 + write_adc_decks.SAMPLE_DELAY + 9.5e-6)
+
+
+# TABLE PRECISION
+def tables_without_digits(deck):
+    """wrdata lines of a deck that no earlier line of their control block gives the table's digits."""
+    missing, digits = [], False
+    for line in deck.splitlines():
+        if line.strip().lower() == ".control":
+            digits = False
+        elif line.strip() == write_adc_decks.TABLE_DIGITS:
+            digits = True
+        elif line.startswith("wrdata") and not digits:
+            missing.append(line)
+    return missing
+
+
+def test_digits_check_sees_a_table_without_them():
+    assert tables_without_digits(".control\nrun\nwrdata a.txt v(a)\n.endc\n") == ["wrdata a.txt v(a)"]
+
+
+def written_decks():
+    root = Path(__file__).resolve().parents[1]
+    decks = {"adc_dc": write_adc_decks.adc_dc([35, 52], "part.txt"),
+             "adc_wake": write_adc_decks.adc_wake(19, "wake.txt"),
+             "adc_power core": adc_power.core_deck("header.spice", "cells.spice", "netlist.spice", root)}
+    for setting in adc_power.LOGIC_SETTINGS:
+        decks[f"adc_power logic {setting}"] = adc_power.logic_deck("header.spice", "cells.spice", "netlist.spice",
+                                                                   root, "pwl(0 0 1u 0)", setting)
+    for path in sorted((root / "benches").glob("*.sp")):
+        decks[path.name] = path.read_text()
+    return decks
+
+
+@pytest.mark.parametrize("name", sorted(written_decks()))
+def test_every_table_is_written_with_enough_digits(name):
+    assert tables_without_digits(written_decks()[name]) == []
+
+
+def test_the_converter_decks_write_tables():
+    decks = written_decks()
+    assert all("wrdata" in decks[name] for name in decks if name.startswith(("adc_dc", "adc_wake", "adc_power")))
