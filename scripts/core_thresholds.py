@@ -12,8 +12,9 @@ from ngspice_run import MeasurementError, run_deck
 
 CARRIES = (16, 32, 64, 128, 192, 240)   # trials that decide the major carries 15/16 to 239/240
 STATES = tuple(sorted(set(CARRIES) | set(thresholds.STATES)))
-# Three staircases of about equal length, run side by side, one ngspice thread each
-GROUPS = ((128, 254), (16, 240), (32, 64, 192))
+# Three staircases of about equal length, run side by side, one ngspice thread each. The second
+# starts at trial 240, so that every run takes an operating point with vin near full scale.
+GROUPS = ((128, 254), (240, 16), (32, 64, 192))
 MODEL_SPAN = 1.5        # LSB either side of each carry
 MODEL_STEP = 0.002      # LSB
 TITLE = "KOLSAR core_thresholds: in-core threshold and residue at the spread states and the major carries, DAC core and comparator"

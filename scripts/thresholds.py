@@ -20,6 +20,7 @@ LONGEST_STEP = 20e-9
 WALK_STEP = 100e-12     # breakpoint spacing at the edges of a walk
 TOLERANCE = 30e-6       # V at the top plate, about 0.01 LSB
 LINES = ("sample", "rst", "clk", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0")
+TRACKING = ("sample", "rst")    # the lines high at the operating point
 DECISION = re.compile(r"^decision\s+(.*)$", re.M)
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|failed!|fatal", re.I | re.M)
 FIELDS = ("state", "vin", "residue", "decided", "differential")
@@ -75,10 +76,10 @@ def levels(conversions):
     return changes
 
 
-def pwl(changes, high, low="0", edge=EDGE):
+def pwl(changes, high, low="0", edge=EDGE, initial=0):
     """A PWL text with ramps of the given edge, leaving out changes to the level already held."""
-    points = [f"0 {low}"]
-    held = 0
+    points = [f"0 {high if initial else low}"]
+    held = initial
     for time, level in changes:
         if level == held:
             continue
@@ -103,10 +104,14 @@ def deck(title, states, offsets=OFFSETS, includes=(), walk_step=WALK_STEP):
     lines += ["", "* SUPPLIES AND REFERENCE", "vdd vdd 0 {vdd}", "vref_source vref_source 0 {vref}",
               "rref vref_source vref 100", "", "* CONTROL",
               "* Typed out by scripts/thresholds.py. Each conversion tracks for 1 us, samples when rst falls and walks",
-              "* its trial codes at 1 us cycles, every earlier decision set towards the state that it decides."]
+              "* its trial codes at 1 us cycles, every earlier decision set towards the state that it decides.",
+              "* The lines start in the tracking state, so that vs follows vin and top, ref and top_lsb are held at",
+              "* the operating point. With sample low there, vs floated behind the off switches, and about one start",
+              "* in a hundred at fast_hot stopped on a singular matrix, with rst high as with rst low."]
     for line in LINES:
         edge = CLK_EDGE if line == "clk" else EDGE
-        lines.append(wrapped(f"v{line}", f"{line}_source 0", pwl(changes[line], "{vdd}", edge=edge)))
+        initial = int(line in TRACKING)
+        lines.append(wrapped(f"v{line}", f"{line}_source 0", pwl(changes[line], "{vdd}", edge=edge, initial=initial)))
     lines += ["ven en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})",
               "rsample sample_source sample 100", "rrst rst_source rst 100", "rclk clk_source clk_cmp 100",
               "ren en_source cmp_en 100"]

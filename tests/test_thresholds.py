@@ -93,6 +93,36 @@ def test_deck_sets_the_walked_code():
     assert code_at(conversions[0]["edges"][-1] + 0.6e-6) == 0
 
 
+def first_points(text):
+    """Each control source's points up to its first change, as (time, level) pairs, from a staircase deck."""
+    found = {}
+    for line in thresholds.LINES:
+        match = re.search(rf"^v{line} {line}_source 0 pwl\(0 (\S+)(?: ([\d.]+)u (\S+) ([\d.]+)u (\S+))?", text, re.M)
+        assert match, line
+        found[line] = [(0.0, match.group(1))]
+        if match.group(2) and match.group(3) != match.group(5):
+            found[line].append((float(match.group(4)) * 1e-6, match.group(5)))
+    return found
+
+
+def test_staircase_starts_tracking():
+    text = thresholds.deck("KOLSAR test", (240, 16))
+    conversions, _ = thresholds.schedule((240, 16), thresholds.OFFSETS)
+    warming = conversions[0]
+    points = first_points(text)
+    assert points["rst"] == [(0.0, "{vdd}"), (pytest.approx(warming["start"] + thresholds.TRACK + thresholds.EDGE), "0")]
+    assert points["sample"] == [(0.0, "{vdd}"), (pytest.approx(warming["first"] + thresholds.EDGE), "0")]
+    for line in set(thresholds.LINES) - {"rst", "sample"}:
+        assert points[line][0] == (0.0, "0")
+
+
+def test_a_staircase_starts_at_a_high_trial_and_tracking():
+    high = [group for group in core_thresholds.GROUPS if group[0] >= 224]
+    assert high
+    points = first_points(thresholds.deck("KOLSAR test", high[0]))
+    assert points["rst"][0] == points["sample"][0] == (0.0, "{vdd}")
+
+
 # THRESHOLD OF ONE STATE
 @pytest.mark.parametrize("theta", [-0.376e-3, 0.2e-3, 0.61e-3])
 def test_threshold_of_a_known_state(theta):
