@@ -161,6 +161,18 @@ def test_edges_and_replay_keep_order_and_direction(tmp_path):
     assert pwl == "pwl(0 0 1.00045e-06 0 1.00055e-06 {vdd} 3.00045e-06 {vdd} 3.00055e-06 0)"
 
 
+def test_edges_of_several_pulses_come_in_time_order(tmp_path):
+    # cmp starts high and pulses low twice, so its falling edges straddle the rising one
+    names = ["time", "v(cmp)"]
+    rows = [[0.0, VDD], [1e-6, VDD], [1.001e-6, 0.0], [2e-6, 0.0], [2.001e-6, VDD], [3e-6, VDD], [3.001e-6, 0.0],
+            [4e-6, 0.0]]
+    table = write_table(tmp_path / "cmp.txt", names, rows)
+    changes = adc_power.edges(table, VDD)
+    assert [rising for _, rising in changes] == [False, True, False]
+    assert [when for when, _ in changes] == pytest.approx([1.0005e-6, 2.0005e-6, 3.0005e-6])
+    assert adc_power.replay(changes, start_high=True).startswith("pwl(0 {vdd} 1.00045e-06 {vdd} 1.00055e-06 0 ")
+
+
 def test_replay_rejects_two_rising_edges():
     with pytest.raises(MeasurementError, match="same direction"):
         adc_power.replay([(1e-6, True), (2e-6, True)], start_high=False)

@@ -92,3 +92,33 @@ def test_missing_gate_netlist_fails(tmp_path, monkeypatch, capsys):
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic_bench.main([]) == 1
+
+
+# RTL AGAINST GATE LEVEL
+def reset_figures(unknown=0, pulses=7, signature="a8439d50"):
+    return f"reset_unknown_outputs = {unknown}\ndone_pulses = {pulses}\noutput_signature = {signature}\n"
+
+
+def bench_with_logs(tmp_path, monkeypatch, gates_log):
+    """main() on a project of empty files, each simulation answered with a given log."""
+    for path in ("rtl/sar_logic.sv", logic_bench.GATES, f"{logic_bench.CELL_MODELS}/sg13g2_stdcell.v",
+                 f"{logic_bench.CELL_MODELS}/sg13g2_udp.v"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("")
+    logs = {"logic_tb": logic_log(), "reset_rtl": reset_figures(), "reset_gates": gates_log}
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(logic_bench, "simulate", lambda name, sources, folder: logs[name])
+    return logic_bench.main(["--out", str(tmp_path / "run")])
+
+
+def test_gate_level_run_that_follows_the_rtl_passes(tmp_path, monkeypatch, capsys):
+    assert bench_with_logs(tmp_path, monkeypatch, reset_figures()) == 0
+    assert "reset_unknown_outputs = 0" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("figure, changed", [("output_signature", {"signature": "a8439d51"}),
+                                             ("done_pulses", {"pulses": 6})])
+def test_gate_level_run_that_differs_from_the_rtl_fails(tmp_path, monkeypatch, capsys, figure, changed):
+    assert bench_with_logs(tmp_path, monkeypatch, reset_figures(**changed)) == 1
+    assert f"does not follow the RTL in the reset test ({figure})" in capsys.readouterr().err
