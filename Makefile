@@ -41,9 +41,17 @@ build/rtl/sar_logic_gates.spice: rtl/sar_logic.sv scripts/synth_sar_logic.ys scr
 	TMPDIR=/tmp yosys -q -s scripts/synth_sar_logic.ys
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sar_logic_gates.v $@
 
+# signoff's summary line shortens long lists, so every code is printed again from the bench's own log.
+SIM_RUN := $(SIGNOFF) sim signoff/kolsar.toml adc_dc --corner typical --out build/sim
+SIM_LOG := build/sim/spec/adc_dc/typical/command.log
+
 sim: build venv
 	@echo "adc_dc at typical: 16 DC inputs through the transistors, then the model (about 5 minutes with four free cores)"
-	$(SIGNOFF) sim signoff/kolsar.toml adc_dc --corner typical --out build/sim
+	@echo "$(SIM_RUN)"
+	@status=0; $(SIM_RUN) || status=$$?; \
+	echo "Every code, from $(SIM_LOG):"; \
+	$(PYTHON) scripts/adc_dc.py --codes $(SIM_LOG) || status=1; \
+	exit $$status
 
 logic: gates venv
 	$(PYTHON) scripts/logic_bench.py --out build/logic

@@ -35,7 +35,38 @@ def model_codes(settings, root, inputs):
     return [int(code) for code in codes], parameters
 
 
-def main():
+# CODE TABLE
+def code_table(text):
+    """Every input's ideal code beside the transistors' and the model's, from the bench's printed lines."""
+    values = printed_values(text)
+    names = [(f"ideal_{number:02d}", f"code_{number:02d}", f"model_code_{number:02d}")
+             for number in range(len(write_adc_decks.CODES))]
+    missing = [name for row in names for name in row if name not in values]
+    if missing:
+        raise MeasurementError(f"the log has no {', '.join(missing)}")
+    lines = [f"{'input (LSB)':>12} {'ideal':>6} {'transistors':>12} {'model':>6}"]
+    for code, row in zip(write_adc_decks.CODES, names):
+        ideal, transistor, modelled = (int(values[name]) for name in row)
+        lines.append(f"{code + 0.5:>12} {ideal:>6} {transistor:>12} {modelled:>6}")
+    return lines
+
+
+def print_codes(path):
+    try:
+        lines = code_table(Path(path).read_text())
+    except (MeasurementError, OSError) as error:
+        print(f"adc_dc: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+def main(arguments=()):
+    if arguments:
+        if len(arguments) != 2 or arguments[0] != "--codes":
+            print("usage: adc_dc.py [--codes COMMAND_LOG]", file=sys.stderr)
+            return 2
+        return print_codes(arguments[1])
     root = Path.cwd()
     try:
         settings = model.environment()
@@ -70,4 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -71,7 +71,7 @@ Two commands cover a fresh clone. Each makes the Python environment in build/ven
 | `make sim` | Builds the logic and the DAC core, then converts the 16 DC inputs at typical with the transistors and then with the model (the adc_dc bench) | about 5 minutes (5 min 18 s on a fresh clone, four ngspice runs side by side) |
 | `make test` | Runs the project's own tests (pytest) | under a minute |
 
-`make sim` prints every code when it ends. The full list, with the model's codes beside the transistors', is in build/sim/spec/values.csv, and the run's decks, waveforms and logs are in build/sim/spec/adc_dc/typical/.
+`make sim` ends with a table of the 16 inputs, each with its ideal code, the transistors' code and the model's. The table is read from build/sim/spec/adc_dc/typical/command.log, which holds every figure that the bench printed, and the run's decks, waveforms and logs are in the same folder. build/sim/spec/values.csv holds the bench's three rows only.
 
 The other targets: `make build` compiles the logic, writes its gate-level netlist and draws the DAC core. `make model` runs the model bench once at typical without mismatch, `make logic` runs the logic testbench and the reset test, and `make flow` runs the stock OpenROAD flow into build/flow. `make rules` runs scripts/layout_rules.py on the drawn core. `make datasheet` runs the model bench (30 samples) and the power bench at typical, about 20 minutes, and remakes the datasheet's plots from them. `make check` builds everything from source, runs `make test` and the rule script, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI runs it through `.ci/run`. `make crossings` runs the shortest bench of each block at the corner crossings, outside CI.
 
