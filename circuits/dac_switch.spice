@@ -56,6 +56,6 @@ xpassp vs pass_p bp vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58
 * The drivers hold the plates against the comparator's kickback, which lands on top through
 * them but on ref straight through Cr. At 1u and 0.5u the 8 Cu plate lagged enough to leave
 * 2 mV of differential kick on top and cost 1 LSB.
-xup bp up_b vref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; twice xdown, for the kick through the vref pin's 100 Ohm
+xup bp up_b vref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; four times xdown, for the kick through the vref pin's 100 Ohm
 xdown bp down vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends
