@@ -250,7 +250,7 @@ One row of the project's own is not met, and it stands in signoff/pending. At fa
 Design budgets
 --------------
 
-We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit.
+We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit. Where the CI run of the README's results (the commit "Cut CI's time: adc_wake's three codes and core_thresholds' three staircases run side by side, adc_dc converts without lead conversions, and cmp_offset fires its clock once its inputs are set rather than after 100 ns") misses a budget, the line gives that run's figure. Each of these misses is within the limit of its row.
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +279,16 @@ We split each row of the specification into block budgets before the circuits we
      - 0.3 LSB
    * - SNDR, model, worst of 30, sine at -0.3 dBFS
      - 46 dB (48 dB stretch)
-     - 48.5 dB, from 1.13 mV rms of quantisation, 0.3 mV rms of comparator noise and 0.15 mV rms of kT/C
+     - 48.5 dB, from 1.13 mV rms of quantisation, 0.3 mV rms of comparator noise and 0.15 mV rms of kT/C. Missed in the CI run: 48.0 dB at fast_hot (model), with comparator noise of 425 uV rms at typical and 556 uV rms at fast_hot (schematic comparator)
    * - Total power at typical, 100 kS/s
      - 5 uW
-     - 2.5 uW: logic 1.2, vcm_gen 0.6, comparator 0.15, DAC from vref 0.1, drivers and leakage 0.4
+     - 2.5 uW: logic 1.2, vcm_gen 0.6, comparator 0.15, DAC from vref 0.1, drivers and leakage 0.4. Missed in the CI run by two parts: comparator 0.347 uW and DAC from vref, with its decoupling, 0.177 uW (transistors, adc_power). The total was 2.29 uW
    * - Sleep current at fast_hot, analog blocks
      - 1 uA
-     - 0.3 uA, with every latch at a rail
-   * - top_lsb while converting
+     - 0.3 uA, with every latch at a rail. Missed in the CI run: 0.329 uA (transistors, adc_sleep)
+   * - Lowest top_lsb while it floats (rst low)
      - none
-     - within -0.03 and 0.92 V, so that its reset NMOS stays off and its junction reverse-biased
+     - -0.28 V (row top_lsb_min), at which a dip held for 1 ns passes 0.01 LSB through the reset NMOS at fast_hot, and at most 0.02 LSB of charge through that NMOS (row top_lsb_leak). The plan's -0.03 V was the lowest level that it worked out for top_lsb while holding, before the dip at the start of tracking was seen
    * - Input bus and top-plate switches
      - none
      - settle to 0.25 LSB within 1 us behind 1 kOhm, with a bus time constant under 20 ns
