@@ -678,6 +678,6 @@ At fast_hot the threshold inside the core sits 0.20 to 0.30 mV below the compara
 
 - The balanced drawing took the static residue of about +0.5 mV out, and brought fast_hot from 0.221 to 0.091 LSB (build/runs/ct2), while typical and slow_cold stayed at 0.140 and 0.120.
 - The doubled up-driver and the vref decoupling took the code dependence out at typical and slow_cold (0.017 and 0.015) and left fast_hot at 0.109, with the threshold at trial 240 moving from -0.146 to -0.276 mV.
-- A 0.1 ns clk_cmp edge in the staircase, as the model's comparator deck uses, in place of 2 ns, gave 0.115 at fast_hot (build/runs/ct4_fast_hot), so the edge rate is not the cause, and the staircase keeps 2 ns as dac_kick does.
+- A 0.1 ns clk_cmp edge in the staircase, as the model's comparator deck uses, in place of 2 ns, gave 0.115 at fast_hot (build/runs/ct4_fast_hot), so the edge rate is not the cause. The staircase has kept the 0.1 ns edge since the commit "Mark the first threshold figures as superseded" (CLK_EDGE in scripts/thresholds.py), and the CI figures above come from it.
 
 The model's comparator deck at fast_hot gave the same threshold within 20 uV at a common mode of 0.48, 0.492 and 0.5 V, so vcm_gen's level (0.492 V at fast_hot in adc_dc) is not the cause either. Since the threshold in the core at fast_hot hardly moves with the code (spread 0.027 LSB), one in-core offset taken from a block bench of the comparator on the DAC core's impedances at the same corner would bring the model within about 0.04 LSB. That bench is not built yet, and the row stands in signoff/pending.
