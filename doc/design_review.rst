@@ -178,3 +178,55 @@ The converter with its drawn DAC core, model, logic flow and datasheet was read 
    * - make test failed on a fresh clone with "No module named pytest", the README opened with layout before results, and the docs disagreed in places (the noise method, the pending record, superseded notes, "where en falls").
      - make makes build/venv from requirements.txt for every target that runs Python, the README opens with the design and its results, the datasheet carries the budget table, and the notes say where they were superseded.
      - make sim and make test as first commands on a fresh clone with an empty HOME.
+
+Review of the balanced core
+---------------------------
+
+The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver and 10 pF of vref decoupling), its threshold benches, the merged adc_dc bench and the documents were read and probed after they landed. A DC set and six carries kept apart from the project were run at three corners. The plan item for the reference and ground network that followed was then reviewed against the specification, and its five findings are the last five lines below. Where another change takes a finding up, the fix column gives what the review asks. The last column names the run that is to cover each line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Failing case
+     - Fix
+     - Run that covers it
+   * - The vref decoupling reaches the MSB up-drivers through thin metal3 and metal4 tracks, about 81 ohm to d7 and 110 ohm to d5, and the capacitance-only extraction puts it ideally on vref. With the track resistance added, the typical staircase read kick_spread 0.054 LSB (0.009 as extracted). Its 10 um channels lose most of their capacitance above 100 MHz.
+     - Decoupling beside the drivers that it serves, vref strapped on thick metal along every switch row, fingers of at most 2 um channel length, and the path resistance from the vref pin to every up-driver and to the decoupling computed from the drawn shapes, within 10 ohm.
+     - CI run
+   * - The vss rails of the three switch rows meet only at their left ends, through one 0.3 um metal2 line, so the reference-plate drivers sit 40 to 60 ohm from the row-0 down-drivers. No run sees it.
+     - vss joined at both ends of every row and meshed under the arrays, with its path resistances printed as for vref.
+     - CI run
+   * - The model's nominal runs kept comparator noise and kT/C. dnl_nominal then measured noise (0.16, 0.10 and 0.19 LSB against a static DNL of the extracted array of 0.017 to 0.039 LSB), and adc_dc's model codes differed from the noiseless transistors at code edges.
+     - The nominal model runs (dnl_nominal and adc_dc's model codes) without noise, as core_thresholds already does, with dnl_nominal bound by what the static solve supports.
+     - CI run
+   * - The pending row for model_transitions at fast_hot blamed the comparator's in-core threshold, which explains 0.058 to 0.096 LSB of the 0.118 LSB. The remainder grows with the code, from 0.063 LSB at the lowest of six further carries to 0.126 LSB at the highest.
+     - The code-dependent remainder at fast_hot found before the model takes an in-core threshold from a bench of the comparator on the DAC's impedances.
+     - CI run
+   * - adc_dc failed at slow_cold on the DC set kept apart, because wrdata printed two time points as one number and the table reader rejected a time column that does not rise.
+     - Every deck that writes a table sets numdgt in its control block for 17 significant digits, the reader keeps its check, and tests read a table whose two times are equal at the default precision and one at the decks' own.
+     - CI run
+   * - The staircase runs with a 0.1 ns clk_cmp edge, while the design notes called 0.1 ns an attempt and said that the staircase keeps 2 ns, and the pending row listed it as an attempt.
+     - The notes and the pending row say that the staircase runs the 0.1 ns edge.
+     - CI run
+   * - A staircase starting at trial 224 or 248 at fast_hot stopped on a singular-matrix warning at its operating point, at node xvcm.ru1.
+     - Every staircase starts in the tracking state (sample and rst high), so that vs, which floated behind the off sample switch and pass gates, follows vin at the operating point. One of the three starts at trial 240.
+     - CI run
+   * - Documents: make sim's summary cut off after 14 codes, and the README named values.csv, which holds three rows, for the full list. make sim printed nothing for minutes. The top_lsb bound stood at -0.03 V in the datasheet's budget and -0.28 V in the row, the schematic bridge is 5.72 by 5.715 um and the drawn one 5.725 by 5.715 um, the up-driver's comment said twice the down-driver, the datasheet's budget table missed its sleep, noise and comparator-power lines without a remark, and this file's figures predated the CI run.
+     - One figure for each quantity, from the run that the document names. make sim prints every code of the transistors and the model from the bench's own log, which the README names. The datasheet gives the row's top_lsb bound and the CI run's figure on every budget line that it misses, and the up-driver's comment says four times.
+     - CI run
+   * - A noiseless dnl_nominal is still a code density at 70 hits a code, so with the static pattern it reads up to 0.031 to 0.047 LSB, and a bound at the static solve fails.
+     - A bound at the static solve plus the measurement's resolution (near 0.07 LSB), with the reason beside the row, or more hits a code in the nominal run only.
+     - CI run
+   * - The staircase's singular matrix was put on vcm_gen's divider in sleep, but the staircase holds vcm_en high from its start. What floats at that operating point is top, ref, top_lsb, vs and vcm_gen's fast leg, since every control line starts low.
+     - The floating node is vs. Starting from the sleep levels (rst high) left the warning as frequent, in a sweep of 255 starts, so the staircase starts in the tracking state, and a test holds one staircase starting at trial 240.
+     - CI run
+   * - The suspects for the fast_hot remainder (vref droop, plate settling, the model's weights) do not fit its sign, growth and corner. The off 2 um down-drivers of the five MSB-side plates leak a few nA each from vs at fast_hot through the sample switch, pass gates and 1 kOhm source, about 30 to 60 uV, which does.
+     - The plates probed against vin_source at each sampling instant, or the source set to 0 ohm. Where it is leakage against the source's resistance, the model gains the term and the datasheet the input leakage.
+     - CI run
+   * - An out-of-range input as a deck of its own costs about 37 CPU-minutes at three corners and takes CI past 30 minutes.
+     - Each out-of-range input is the conversion just before an existing DC input of adc_dc.
+     - CI run
+   * - A 10 ohm path bound held only in the design notes leaves CI blind to a later drawing that brings 100 ohm back.
+     - The layout script prints its worst vref and vss path resistance, held at 10 ohm by rows of the project's own.
+     - CI run
