@@ -106,8 +106,8 @@ def deck(title, states, offsets=OFFSETS, includes=(), walk_step=WALK_STEP):
               "* Typed out by scripts/thresholds.py. Each conversion tracks for 1 us, samples when rst falls and walks",
               "* its trial codes at 1 us cycles, every earlier decision set towards the state that it decides.",
               "* The lines start in the tracking state, so that vs follows vin and top, ref and top_lsb are held at",
-              "* the operating point. With sample low there, vs floated behind the off switches, and about one start",
-              "* in a hundred at fast_hot stopped on a singular matrix, with rst high as with rst low."]
+              "* the operating point. With sample low there, vs floated behind the off switches, and 5 of 765 starts",
+              "* at fast_hot stopped on a singular matrix. rst high alone did not help."]
     for line in LINES:
         edge = CLK_EDGE if line == "clk" else EDGE
         initial = int(line in TRACKING)
