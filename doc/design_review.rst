@@ -218,7 +218,7 @@ The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver 
    * - A noiseless dnl_nominal is still a code density at 70 hits a code, so with the static pattern it reads up to 0.031 to 0.047 LSB, and a bound at the static solve fails.
      - A bound at the static solve plus the measurement's resolution (near 0.07 LSB), with the reason beside the row, or more hits a code in the nominal run only.
      - CI run
-   * - The staircase's singular matrix was put on vcm_gen's divider in sleep, but the staircase holds vcm_en high from its start. What floats at that operating point is top, ref, top_lsb, vs and vcm_gen's fast leg, since every control line starts low.
+   * - The staircase's singular matrix was put on vcm_gen's divider in sleep, but the staircase holds vcm_en high from its start. What floated at that operating point was top, ref, top_lsb, vs and vcm_gen's fast leg, since every control line started low.
      - The floating node is vs. Starting from the sleep levels (rst high) left the warning as frequent, in a sweep of 255 starts, so the staircase starts in the tracking state, and a test holds one staircase starting at trial 240.
      - CI run
    * - The suspects for the fast_hot remainder (vref droop, plate settling, the model's weights) do not fit its sign, growth and corner. The off 2 um down-drivers of the five MSB-side plates leak a few nA each from vs at fast_hot through the sample switch, pass gates and 1 kOhm source, about 30 to 60 uV, which does.
