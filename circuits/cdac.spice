@@ -37,9 +37,9 @@ xterm top_lsb vss cap_cmim w=5.5u l=5.5u
 
 * BRIDGE
 * scripts/bridge_size.py on the extracted core, with every plate's wiring to top, ref and top_lsb
-* counted: 784.8 fF on top_lsb and 2.3 fF of wiring to top give 49.96 fF, 5.72 by 5.715 um. The
+* counted: 785.1 fF on top_lsb and 2.3 fF of wiring to top give 49.99 fF, 5.725 by 5.715 um. The
 * bottom plate faces top, where parasitics only attenuate the residue.
-xbridge top_lsb top cap_cmim w=5.72u l=5.715u
+xbridge top_lsb top cap_cmim w=5.725u l=5.715u
 
 * REFERENCE
 * Cr = 16 Cu + 15/16 Cb = 786.9 fF, which is 17 units. Top and ref carry the same wire estimate.
