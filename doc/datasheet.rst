@@ -153,10 +153,16 @@ Every figure below comes from the CI run of the commit named in the README's res
      - 0.29
      - LSB
      - model
+   * - DNL, nominal devices, no noise
+     - 0.017
+     - 0.029
+     - 0.039
+     - LSB
+     - model
    * - Endpoint INL, worst of 30
      - 0.23
      - 0.21
-     - 0.25
+     - 0.23
      - LSB
      - model
    * - SNDR, sine at -0.3 dBFS, lowest of 30
@@ -180,7 +186,7 @@ Every figure below comes from the CI run of the commit named in the README's res
    * - Gain error, range over 30 samples
      - -0.12 to 0.09
      - -0.14 to 0.11
-     - -0.21 to 0.10
+     - -0.17 to 0.10
      - LSB
      - model
    * - Model against transistors, 16 inputs
@@ -228,7 +234,7 @@ Every figure below comes from the CI run of the commit named in the README's res
    * - Sleep current of the analog blocks
      -
      -
-     - 0.329
+     - 0.333
      - uA
      - transistors (adc_sleep)
    * - vcm against vref/2 at the first sampling instant after a wake
@@ -237,20 +243,32 @@ Every figure below comes from the CI run of the commit named in the README's res
      - 7.5
      - mV
      - transistors (vcm_wake)
+   * - Input current while tracking, vin from vss to vref
+     - -1.8 to 0.45
+     - -0.14 to 0.05
+     - -17.6 to 18.3
+     - nA
+     - transistors (model bench, nominal run)
+   * - Resistance from the vref pin to any up-driver or decoupling strip, and along vss between the plate drivers
+     - 3.97, 3.63
+     -
+     -
+     - ohm
+     - drawn DAC core (ref_paths), kit's high-end values
 
-The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's input-referred noise is an estimate from small-signal noise analyses, because ngspice has no periodic noise analysis and its devices make no noise in a transient. Each input pair is held halfway through its integration with the clock high, its noise referred to the input is integrated from 100 kHz to 1/(2T), where T is the time from the clock edge to its intermediate nodes at mid-supply, and the worse pair is taken. The second stage is held at the release point, where the first stage's nodes pass mid-supply, and its noise referred to a release device's gate is integrated up to 1/(2T2), where T2 runs from the release point until the latch nodes reach mid-supply. The first stage's gain to the release point, about 5, is measured in the same run from two decisions a quarter LSB either side of the threshold and refers the second stage to the input. The two stages add in power. cmp_noise runs this deck with nominal devices (the comparator noise row above). The model runs the same deck for each of its mismatch samples and adds the sample's own estimate to each decision, so the SNDR rows use that per-sample figure, which lies within a few percent of cmp_noise at each corner.
+The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). While it tracks, the off plate drivers of the five sampled plates leak into the bus, so the input draws the current in the table above, which changes sign across the range. At fast_hot it leaves the plates up to 51 uV from a 1 kOhm source (0.013 LSB), mostly across the sample switch, and the model samples vin less that drop. The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's input-referred noise is an estimate from small-signal noise analyses, because ngspice has no periodic noise analysis and its devices make no noise in a transient. Each input pair is held halfway through its integration with the clock high, its noise referred to the input is integrated from 100 kHz to 1/(2T), where T is the time from the clock edge to its intermediate nodes at mid-supply, and the worse pair is taken. The second stage is held at the release point, where the first stage's nodes pass mid-supply, and its noise referred to a release device's gate is integrated up to 1/(2T2), where T2 runs from the release point until the latch nodes reach mid-supply. The first stage's gain to the release point, about 5, is measured in the same run from two decisions a quarter LSB either side of the threshold and refers the second stage to the input. The two stages add in power. cmp_noise runs this deck with nominal devices (the comparator noise row above). The model runs the same deck for each of its mismatch samples and adds the sample's own estimate to each decision, so the SNDR rows use that per-sample figure, which lies within a few percent of cmp_noise at each corner.
 
-The DAC core measures 210.2 um by 181.2 um (38,074 um2). The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
+The DAC core measures 210.0 um by 182.5 um (38,322 um2). vref is strapped on topmetal1 along every switch row and vss likewise, and 10 pF of decoupling in 2 um fingers sits beside the middle and bottom rows, so the reference pin reaches every plate driver through at most 4 ohm. The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
 
 Open rows
 ---------
 
-One row of the project's own is not met, and it stands in signoff/pending. At fast_hot the transition levels of the transistor core at the major carries differ from the model's by up to 0.118 LSB against 0.1 LSB (model_transitions, 0.028 LSB at typical and 0.020 LSB at slow_cold), because the comparator's threshold inside the core sits 0.2 to 0.3 mV below its threshold alone, which the model uses. The stretch row for SNDR, which gates nothing, read 47.99 dB in one of the 30 samples at fast_hot against its 48 dB.
+No row is open, and signoff/pending is empty. The stretch row for SNDR, which gates nothing, read 48.009 dB in the lowest of the 30 samples at fast_hot against its 48 dB.
 
 Design budgets
 --------------
 
-We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit. Where the CI run of the README's results (the commit "Cut CI's time: adc_wake's three codes and core_thresholds' three staircases run side by side, adc_dc converts without lead conversions, and cmp_offset fires its clock once its inputs are set rather than after 100 ns") misses a budget, the line gives that run's figure. Each of these misses is within the limit of its row.
+We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit. Where the CI run of the README's results (the commit "Take the notes of the reference network, the noiseless model and the staircase's start into the design notes") misses a budget, the line gives that run's figure. Each of these misses is within the limit of its row.
 
 .. list-table::
    :header-rows: 1
@@ -282,16 +300,19 @@ We split each row of the specification into block budgets before the circuits we
      - 48.5 dB, from 1.13 mV rms of quantisation, 0.3 mV rms of comparator noise and 0.15 mV rms of kT/C. Missed in the CI run: 48.0 dB at fast_hot (model), with comparator noise of 425 uV rms at typical and 556 uV rms at fast_hot (schematic comparator)
    * - Total power at typical, 100 kS/s
      - 5 uW
-     - 2.5 uW: logic 1.2, vcm_gen 0.6, comparator 0.15, DAC from vref 0.1, drivers and leakage 0.4. Missed in the CI run by two parts: comparator 0.347 uW and DAC from vref, with its decoupling, 0.177 uW (transistors, adc_power). The total was 2.29 uW
+     - 2.5 uW: logic 1.2, vcm_gen 0.6, comparator 0.15, DAC from vref 0.1, drivers and leakage 0.4. Missed in the CI run by two parts: comparator 0.346 uW and DAC from vref, with its decoupling, 0.182 uW (transistors, adc_power). The total was 2.29 uW
    * - Sleep current at fast_hot, analog blocks
      - 1 uA
-     - 0.3 uA, with every latch at a rail. Missed in the CI run: 0.329 uA (transistors, adc_sleep)
+     - 0.3 uA, with every latch at a rail. Missed in the CI run: 0.333 uA (transistors, adc_sleep)
    * - Lowest top_lsb while it floats (rst low)
      - none
      - -0.28 V (row top_lsb_min), at which a dip held for 1 ns passes 0.01 LSB through the reset NMOS at fast_hot, and at most 0.02 LSB of charge through that NMOS (row top_lsb_leak). The plan's -0.03 V was the lowest level that it worked out for top_lsb while holding, before the dip at the start of tracking was seen
    * - Input bus and top-plate switches
      - none
      - settle to 0.25 LSB within 1 us behind 1 kOhm, with a bus time constant under 20 ns
+   * - vref from its pin to every up-driver and the decoupling, vss between the plate drivers
+     - none
+     - 10 ohm at the kit's high-end sheet and via resistances (rows vref_path and vss_path), since the capacitance-only extraction does not see it
 
 Figures
 -------

@@ -784,7 +784,7 @@ The ten devices of circuits/dac.spice give 9.71, 9.86 and 10.04 pF at slow_cold,
 Staircase with the drawn network
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make thresholds_paths CORNER=...` writes the reduced network (`layout/dac.py --network build/paths/network.json`), and runs core_thresholds with KOLSAR_PATHS set, so that scripts/core_thresholds.py runs its staircases on a copy of signoff's netlist made by scripts/path_netlist.py. In the copy each up-driver's source, each down-driver's and reference-plate driver's vss terminal and each decoupling finger sits on a node of its own, and the vref and vss networks, reduced exactly to the port and those nodes, are added as resistors at the high-end values at every corner. The three reference-plate drivers are identical, so they take the plate nodes in the order of the extraction, and so do the fingers, as many to each node as the drawing puts there. The model half of core_thresholds still reads signoff's own netlist. The run is outside CI. Figures, extracted DAC core with the schematic comparator, sample_switch and vcm_gen:
+`make thresholds_paths CORNER=...` writes the reduced network (`layout/dac.py --network build/paths/network.json`), and runs core_thresholds with KOLSAR_PATHS set, so that scripts/core_thresholds.py runs its staircases on a copy of signoff's netlist made by scripts/path_netlist.py. In the copy each up-driver's source, each down-driver's and reference-plate driver's vss terminal and each decoupling finger sits on a node of its own, and the vref and vss networks, reduced exactly to the port and those nodes, are added as resistors at the high-end values at every corner. The three reference-plate drivers are identical, so they take the plate nodes in the order of the extraction, and so do the fingers, as many to each node as the drawing puts there. The model half of core_thresholds still reads signoff's own netlist. The run is outside CI. The figures below come from `make thresholds_paths` at the commit that added the target (ab5f4d1), before the noiseless model and the staircase's tracking start were merged, on the extracted DAC core with the schematic comparator, sample_switch and vcm_gen. The folders are those of that commit's work tree:
 
 ========================  ==========  ===================  ==========================  ============================
 Run                       spread_lsb  transition_diff_lsb  In-core threshold (mV)      Folder

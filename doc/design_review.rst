@@ -182,7 +182,7 @@ The converter with its drawn DAC core, model, logic flow and datasheet was read 
 Review of the balanced core
 ---------------------------
 
-The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver and 10 pF of vref decoupling), its threshold benches, the merged adc_dc bench and the documents were read and probed after they landed. A DC set and six carries kept apart from the project were run at three corners. The plan item for the reference and ground network that followed was then reviewed against the specification, and its five findings are the last five lines below. Where another change takes a finding up, the fix column gives what the review asks. The last column names the run that is to cover each line.
+The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver and 10 pF of vref decoupling), its threshold benches, the merged adc_dc bench and the documents were read and probed after they landed. A DC set and six carries kept apart from the project were run at three corners. The plan item for the reference and ground network that followed was then reviewed against the specification, and its five findings are the last five lines below. Each finding was taken up in the next change. Figures in the last column come from the CI run named in the README (SIGNOFF PASS for both configurations, 28 min 40 s) unless the line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -191,42 +191,42 @@ The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver 
    * - Failing case
      - Fix
      - Run that covers it
-   * - The vref decoupling reaches the MSB up-drivers through thin metal3 and metal4 tracks, about 81 ohm to d7 and 110 ohm to d5, and the capacitance-only extraction puts it ideally on vref. With the track resistance added, the typical staircase read kick_spread 0.054 LSB (0.009 as extracted). Its 10 um channels lose most of their capacitance above 100 MHz.
-     - Decoupling beside the drivers that it serves, vref strapped on thick metal along every switch row, fingers of at most 2 um channel length, and the path resistance from the vref pin to every up-driver and to the decoupling computed from the drawn shapes, within 10 ohm.
-     - CI run
-   * - The vss rails of the three switch rows meet only at their left ends, through one 0.3 um metal2 line, so the reference-plate drivers sit 40 to 60 ohm from the row-0 down-drivers. No run sees it.
-     - vss joined at both ends of every row and meshed under the arrays, with its path resistances printed as for vref.
-     - CI run
+   * - The vref decoupling reached the MSB up-drivers through thin metal3 and metal4 tracks, about 81 ohm to d7 and 110 ohm to d5, and the capacitance-only extraction put it ideally on vref. With the track resistance added, the typical staircase read kick_spread 0.054 LSB (0.009 as extracted). Its 10 um channels lost most of their capacitance above 100 MHz.
+     - vref is strapped on topmetal1 along every switch row and joined on topmetal2, with a via stack at every up-driver. The decoupling is 96 fingers of 4.2 um by 2 um beside the middle and bottom rows (9.71 to 10.04 pF over the corners, 0.115 uA of leakage at fast_hot). In the kit's NQS model one drawn device keeps 0.77 of its 1.02 pF at 1 GHz, where a 10 um device kept 0.37 of 1.28 pF. layout/dac.py computes every path from the drawn shapes: from the vref pin, 168.9 ohm to d0 and 230.3 ohm to the decoupling before, at the kit's high-end values, and 3.03 and 3.97 ohm now.
+     - vref_path 3.97 ohm (at most 10). make thresholds_paths with the drawn network added as resistors: kick_spread 0.008, 0.011 and 0.026 LSB at typical, slow_cold and fast_hot, with no decision against its threshold (design notes). The CI run read 0.008, 0.015 and 0.027 LSB as extracted.
+   * - The vss rails of the three switch rows met only at their left ends, through one 0.3 um metal2 line, so the reference-plate drivers sat 40 to 60 ohm from the row-0 down-drivers. No run saw it.
+     - Every row has a topmetal1 vss strap over its rail with a via stack beside every down-driver and under the reference-plate drivers, and four topmetal2 lines join the straps at both ends of the rows and under both arrays. The worst path went from 113.8 to 3.63 ohm at the high-end values.
+     - vss_path 3.63 ohm (at most 10), and the staircases above.
    * - The model's nominal runs kept comparator noise and kT/C. dnl_nominal then measured noise (0.16, 0.10 and 0.19 LSB against a static DNL of the extracted array of 0.017 to 0.039 LSB), and adc_dc's model codes differed from the noiseless transistors at code edges.
-     - The nominal model runs (dnl_nominal and adc_dc's model codes) without noise, as core_thresholds already does, with dnl_nominal bound by what the static solve supports.
-     - CI run
+     - The model runs without noise whenever it draws no mismatch (dnl_nominal, adc_dc's model codes, core_thresholds). The nominal ramp has 700 hits a code, and dnl_nominal is bound at 0.05 LSB, the static solve's 0.039 LSB at fast_hot plus the measurement's resolution, with the reason beside the row.
+     - dnl_nominal 0.017, 0.029 and 0.039 LSB. model_agreement 0 at every corner. bridge_one_unit still caught at 1.05 LSB.
    * - The pending row for model_transitions at fast_hot blamed the comparator's in-core threshold, which explains 0.058 to 0.096 LSB of the 0.118 LSB. The remainder grows with the code, from 0.063 LSB at the lowest of six further carries to 0.126 LSB at the highest.
-     - The code-dependent remainder at fast_hot found before the model takes an in-core threshold from a bench of the comparator on the DAC's impedances.
-     - CI run
+     - The remainder is the off plate drivers' leakage into the input bus while tracking, which leaves the plates up to 51 uV from the source at fast_hot. The model samples vin less that drop, fitted as a cubic from an operating-point run of the tracking core at each corner, and takes the comparator's threshold from a bench of the comparator on the extracted core at trial 128, run once a corner. The datasheet gives the input current.
+     - model_transitions 0.013, 0.017 and 0.031 LSB, taken off signoff/pending.
    * - adc_dc failed at slow_cold on the DC set kept apart, because wrdata printed two time points as one number and the table reader rejected a time column that does not rise.
-     - Every deck that writes a table sets numdgt in its control block for 17 significant digits, the reader keeps its check, and tests read a table whose two times are equal at the default precision and one at the decks' own.
-     - CI run
+     - Every deck that writes a table sets numdgt in its control block for 17 significant digits (``.options numdgt`` did not reach wrdata in ngspice 45), the reader keeps its check, and tests read a table whose two times are equal at the default precision and one at the decks' own.
+     - adc_dc and adc_wake at every corner, and make test.
    * - The staircase runs with a 0.1 ns clk_cmp edge, while the design notes called 0.1 ns an attempt and said that the staircase keeps 2 ns, and the pending row listed it as an attempt.
-     - The notes and the pending row say that the staircase runs the 0.1 ns edge.
-     - CI run
+     - The notes say that the staircase runs the 0.1 ns edge. The pending row is gone with the row.
+     - Reading.
    * - A staircase starting at trial 224 or 248 at fast_hot stopped on a singular-matrix warning at its operating point, at node xvcm.ru1.
      - Every staircase starts in the tracking state (sample and rst high), so that vs, which floated behind the off sample switch and pass gates, follows vin at the operating point. One of the three starts at trial 240.
-     - CI run
-   * - Documents: make sim's summary cut off after 14 codes, and the README named values.csv, which holds three rows, for the full list. make sim printed nothing for minutes. The top_lsb bound stood at -0.03 V in the datasheet's budget and -0.28 V in the row, the schematic bridge is 5.72 by 5.715 um and the drawn one 5.725 by 5.715 um, the up-driver's comment said twice the down-driver, the datasheet's budget table missed its sleep, noise and comparator-power lines without a remark, and this file's figures predated the CI run.
-     - One figure for each quantity, from the run that the document names. make sim prints every code of the transistors and the model from the bench's own log, which the README names. The datasheet gives the row's top_lsb bound and the CI run's figure on every budget line that it misses, and the up-driver's comment says four times.
-     - CI run
+     - core_thresholds at every corner. A sweep of 765 starts at fast_hot found no warning with the new start and 5 with the old (design notes).
+   * - Documents: make sim's summary cut off after 14 codes, and the README named values.csv, which holds three rows, for the full list. make sim printed nothing for minutes. The top_lsb bound stood at -0.03 V in the datasheet's budget and -0.28 V in the row, the schematic bridge was 5.72 by 5.715 um and the drawn one 5.725 by 5.715 um, the up-driver's comment said twice the down-driver, the datasheet's budget table missed its sleep, noise and comparator-power lines without a remark, and this file's figures predated the CI run.
+     - make sim ends with every code of the transistors and the model, read from the bench's own log, which the README names. The datasheet gives the row's top_lsb bound and the CI run's figure on every budget line that it misses, the schematic bridge is 5.725 by 5.715 um, and the up-driver's comment says four times. make sim still prints nothing while signoff runs, after a line that gives its duration.
+     - make sim on a fresh clone with an empty HOME (6 min 22 s, all 16 codes of both exact). Reading.
    * - A noiseless dnl_nominal is still a code density at 70 hits a code, so with the static pattern it reads up to 0.031 to 0.047 LSB, and a bound at the static solve fails.
-     - A bound at the static solve plus the measurement's resolution (near 0.07 LSB), with the reason beside the row, or more hits a code in the nominal run only.
-     - CI run
+     - 700 hits a code in the nominal run only, which reads the static solve within 0.002 LSB, and a bound of 0.05 LSB.
+     - dnl_nominal, as above.
    * - The staircase's singular matrix was put on vcm_gen's divider in sleep, but the staircase holds vcm_en high from its start. What floated at that operating point was top, ref, top_lsb, vs and vcm_gen's fast leg, since every control line started low.
      - The floating node is vs. Starting from the sleep levels (rst high) left the warning as frequent, in a sweep of 255 starts, so the staircase starts in the tracking state, and a test holds one staircase starting at trial 240.
-     - CI run
+     - core_thresholds at every corner, make test.
    * - The suspects for the fast_hot remainder (vref droop, plate settling, the model's weights) do not fit its sign, growth and corner. The off 2 um down-drivers of the five MSB-side plates leak a few nA each from vs at fast_hot through the sample switch, pass gates and 1 kOhm source, about 30 to 60 uV, which does.
-     - The plates probed against vin_source at each sampling instant, or the source set to 0 ohm. Where it is leakage against the source's resistance, the model gains the term and the datasheet the input leakage.
-     - CI run
+     - Probed at every sampling instant with the source at 1 kOhm and at 1 mOhm: -11 uV at the 15/16 carry and +48 uV at 239/240. The up-drivers push current in at low inputs and the down-drivers draw it out at high ones, and most of the drop is across the sample switch. The model gains the term at each corner, and the datasheet gives the input current (-17.6 to +18.3 nA at fast_hot).
+     - model_transitions, as above.
    * - An out-of-range input as a deck of its own costs about 37 CPU-minutes at three corners and takes CI past 30 minutes.
-     - Each out-of-range input is the conversion just before an existing DC input of adc_dc.
-     - CI run
+     - Each out-of-range input is to be the conversion just before an existing DC input of adc_dc. The out-of-range codes belong to the step that draws the rest of the core and are not built yet.
+     - None yet.
    * - A 10 ohm path bound held only in the design notes leaves CI blind to a later drawing that brings 100 ohm back.
      - The layout script prints its worst vref and vss path resistance, held at 10 ohm by rows of the project's own.
-     - CI run
+     - vref_path and vss_path in CI (the bench ref_paths, seconds of CPU).

@@ -29,7 +29,7 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Cut CI's time: adc_wake's three codes and core_thresholds' three staircases run side by side, adc_dc converts without lead conversions, and cmp_offset fires its clock once its inputs are set rather than after 100 ns" (2026-12-25). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Take the notes of the reference network, the noiseless model and the staircase's start into the design notes" (2026-12-25). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal. The nominal model runs without noise.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -37,12 +37,12 @@ The figures below come from one `.ci/run` in a clean clone with an empty HOME, a
 | First conversion after sleep, codes 19, 136, 253 (first_conversion) | at most 1 LSB | 0 | 0 | 0 | transistors, extracted DAC core |
 | Quarter-LSB decision time (decide_slow_cold) | at most 10 ns | | 2.20 ns | | transistors, extracted DAC core |
 | DNL, worst of 30 (dnl) | at most 0.5 LSB | 0.27 | 0.27 | 0.29 | model on the extracted DAC core |
-| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.23 | 0.21 | 0.25 | model on the extracted DAC core |
+| Endpoint INL, worst of 30 (inl) | at most 1 LSB | 0.23 | 0.21 | 0.23 | model on the extracted DAC core |
 | SNDR at -0.3 dBFS, lowest of 30 (sndr) | at least 46 dB | 48.5 dB | 48.9 dB | 48.0 dB | model on the extracted DAC core |
-| SNDR stretch (sndr_stretch) | at least 48 dB, gates nothing | met | met | 47.99 dB, missed | model on the extracted DAC core |
+| SNDR stretch (sndr_stretch) | at least 48 dB, gates nothing | 48.5 dB | 48.9 dB | 48.0 dB | model on the extracted DAC core |
 | Model against transistors, 16 inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | model and transistors, extracted DAC core |
 | Total power at 100 kS/s (power_typical) | at most 5 uW | 2.29 uW | | | transistors, extracted DAC core |
-| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.329 uA | transistors, extracted DAC core |
+| Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.333 uA | transistors, extracted DAC core |
 | Comparator offset before trim, sigma of 30 (comparator_offset_sigma) | reported | 3.4 mV | 4.0 mV | 3.7 mV | schematic comparator |
 | Comparator noise, estimate from .noise with the second stage (comparator_noise) | reported | 425 uV | 276 uV | 556 uV | schematic comparator |
 | Logic testbench failures and conversions checked (logic_failures, logic_checked) | 0, at least 256 | 0, 506 | | | model and RTL |
@@ -52,15 +52,17 @@ The figures below come from one `.ci/run` in a clean clone with an empty HOME, a
 | Setup and hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 | 98.7 ns, 0.14 ns | | | stock flow |
 | Bridge error of the drawn core (bridge_error, signoff/dac.toml) | at most 0.05 LSB | 0.003 | 0.019 | 0.017 | extracted DAC core |
 | Wrong quarter-LSB decisions at trials 128 and 254 (kick_decisions) | 0 | 0 | 0 | 0 | transistors, extracted DAC core |
-| Spread of the comparator's threshold in the core over trials 16, 128, 240, 254 (kick_spread) | at most 0.1 LSB | 0.009 | 0.014 | 0.026 | transistors, extracted DAC core |
-| Transition levels at the major carries, transistors against the model (model_transitions) | at most 0.1 LSB | 0.028 | 0.020 | 0.118, missed | transistors and model, extracted DAC core |
-| Lowest top_lsb while it floats (top_lsb_min) | at least -0.28 V | -0.061 V | -0.060 V | -0.062 V | transistors, extracted DAC core |
+| Spread of the comparator's threshold in the core over trials 16, 128, 240, 254 (kick_spread) | at most 0.1 LSB | 0.008 | 0.015 | 0.027 | transistors, extracted DAC core |
+| Transition levels at the major carries, transistors against the model (model_transitions) | at most 0.1 LSB | 0.013 | 0.017 | 0.031 | transistors and model, extracted DAC core |
+| Lowest top_lsb while it floats (top_lsb_min) | at least -0.28 V | -0.060 V | -0.058 V | -0.061 V | transistors, extracted DAC core |
 | Charge through top_lsb's reset NMOS while it floats (top_lsb_leak) | at most 0.02 LSB | 0.0027 | 0.0027 | 0.0089 | transistors, extracted DAC core |
-| DNL with nominal devices (dnl_nominal) | at most 0.5 LSB | 0.16 | 0.10 | 0.19 | model on the extracted DAC core |
+| DNL with nominal devices, no noise (dnl_nominal) | at most 0.05 LSB | 0.017 | 0.029 | 0.039 | model on the extracted DAC core |
 | vcm against vref/2 at the first sampling instant after a wake (vcm_at_wake) | at most 100 mV | 5.5 mV | 3.9 mV | 7.5 mV | transistors, extracted DAC core |
 | vcm slew there (vcm_slew_at_wake) | at most 20 uV/ns | 0.0 | 0.1 | 0.0 | transistors, extracted DAC core |
+| Worst vref path, pin to an up-driver or the decoupling (vref_path) | at most 10 ohm | 3.97 ohm | | | drawn DAC core, kit's high-end sheet and via resistances |
+| Worst vss path, reference-plate driver to a down-driver (vss_path) | at most 10 ohm | 3.63 ohm | | | drawn DAC core, kit's high-end sheet and via resistances |
 
-The last nine rows are the project's own, from the plan's budgets. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 38,074 um2, and its layout fault is caught. signoff/kolsar.toml catches its three planted faults. The run ended SIGNOFF PASS for signoff/dac.toml and SIGNOFF OPEN for signoff/kolsar.toml, where model_transitions at fast_hot is the only row that failed, and it stands in `signoff/pending` with its attempts. The stretch row sndr_stretch, which gates nothing, missed 48 dB by 0.01 dB in one sample of 30 at fast_hot.
+The last eleven rows are the project's own, from the plan's budgets. The two path rows are computed from the drawn shapes once, not at a corner, and hold at every corner because they take the kit's high-end resistances. signoff/dac.toml passes the kit's DRC and LVS on the drawn core, whose area is 38,322 um2, and its layout fault is caught (bridge_error 2.56 LSB). signoff/kolsar.toml catches its three planted faults (bridge_one_unit at 1.05 LSB of dnl_nominal). The run ended SIGNOFF PASS for both configurations, and `signoff/pending` is empty. The stretch row sndr_stretch, which gates nothing, was met with 48.009 dB in its lowest sample of 30, at fast_hot.
 
 ## Use
 
@@ -137,24 +139,24 @@ flow/run.py runs the stock OpenROAD flow of the PDK's platform on sar_logic with
 
 Total power is measured at typical as the sum of two transistor runs at the same corner, because the converter with its gate-level logic stops in ngspice at a clock edge. The first run converts code 136 with the co-simulated logic and averages the current from vdd and from vref over two conversions at 100 kS/s, after one settling conversion. The logic's kit output buffers draw from their own supply, which is not counted. The second run is the synthesised logic on the kit's standard cells with a 2 fF wire estimate on every net, driven by the same clock instants with 0.5 ns edges, by the same enable and by the first run's comparator output, and loaded by copies of the core's input stages on their own supply. Its power, with what the clock and comparator sources deliver, is taken under trap and under gear (reltol=1e-4 and a 5 ns step), and the larger is added. Each logic run must return the first run's code.
 
-Each analog block draws its vdd and vref through a zero-volt source of its own in the first run, so the power is split by block as well. The dac's draw from vref rose from 0.145 to 0.177 uW with this change, of which the vref decoupling's leakage is about 0.03 uW at typical.
+Each analog block draws its vdd and vref through a zero-volt source of its own in the first run, so the power is split by block as well. The dac's draw from vref includes the leakage of its vref decoupling, about 0.03 uW at typical.
 
 | Part | uW |
 |---|---|
 | Logic on kit cells, trap (gear: 0.982) | 0.992 |
 | vcm_gen divider, from vref | 0.552 |
-| Comparator | 0.347 |
-| Plate drivers and top_switch, from vdd | 0.217 |
-| Capacitor array, plate drivers and vref decoupling, from vref | 0.177 |
+| Comparator | 0.346 |
+| Plate drivers and top_switch, from vdd | 0.218 |
+| Capacitor array, plate drivers and vref decoupling, from vref | 0.182 |
 | Sample switch | 0.001 |
 | vcm_gen, from vdd | 0.000 |
-| Total | 2.285 |
+| Total | 2.292 |
 
 The two logic runs go side by side, one ngspice thread each, after the core run. The figures are from the CI run of the results above.
 
 ## Corner crossings
 
-The crossings below were run on the DAC core before it was balanced, before the plate up-driver grew to 8 um and the core took its vref decoupling, and with dac_kick and dac_decide at trtol=1 rather than with the step held through each decision. They have not been run again on the core as it is now, and the new benches (core_thresholds, lsb_dip) have not been run at the crossings.
+The crossings below were run on the DAC core before it was balanced, before the plate up-driver grew to 8 um, the core took its vref decoupling and its vref and vss straps, and with dac_kick and dac_decide at trtol=1 rather than with the step held through each decision. They have not been run again on the core as it is now, and the new benches (core_thresholds, lsb_dip) have not been run at the crossings.
 
 `make crossings` ran each block's shortest bench once at the crossings with the resized comparator, at the commit "Merge the comparator resized for its offset, and take the sndr and kick_decisions rows off the pending list" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). dac_kick and dac_decide were then run again at the commit of the results above, once their decks set trtol=1 (`signoff sim -j 3 signoff/crossings/kolsar.toml dac_kick dac_decide --corner ff_low_hot,slow_cold_bcs,fast_hot_wcs`), and their rows below are from that run. The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
 
@@ -181,4 +183,4 @@ signoff's table labels every row of signoff/kolsar.toml as met or missed "on the
 
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 26 min 8 s of wall time on 8 cores (1568 s). In signoff/kolsar.toml the spec checks took 1428 s and the planted faults 100 s, and signoff/dac.toml finished within that time. The three longest runs were adc_dc at slow_cold (761 s), adc_dc at typical (729 s) and adc_dc at fast_hot (709 s), each four ngspice threads side by side, and then adc_power at typical (648 s). Each wall time was read from the run folder's first and last file.
+`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 28 min 40 s of wall time on 8 cores (1720 s). In signoff/kolsar.toml the spec checks took 1554 s and the planted faults 133 s, and signoff/dac.toml finished within that time. The three longest runs were adc_dc at slow_cold (878 s), adc_dc at typical (847 s) and adc_dc at fast_hot (834 s), each four ngspice threads side by side and then the in-core threshold bench on one, followed by adc_power at typical (683 s). Each wall time was read from the run folder's first and last file.
