@@ -268,6 +268,31 @@ def device_capacitance(folder, header, netlist):
     return values
 
 
+# BISECTION
+# ngspice control lines that bisect vfirst between {low} and {high} in {steps} runs, on the
+# decision read by the probe. The braces are left for the deck's own format().
+BISECTION = """set low = {low}
+set high = {high}
+repeat {steps}
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  alterparam vfirst = $middle
+  reset
+  run
+  meas tran DECISION find PROBE > /dev/null
+  if DECISION gt $trip
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+"""
+
+
+def bisection(decision, probe):
+    return BISECTION.replace("DECISION", decision).replace("PROBE", probe)
+
+
 # COMPARATOR
 # One deck for the three figures, so that they come from one mismatch draw. The inputs load
 # the comparator as top and ref do. They are set through a switch that opens before the clock
@@ -344,22 +369,7 @@ set trip = $&trip
 
 * OFFSET
 * Bisection over the first decision. A high decision at vfirst puts the threshold below it.
-set low = {low}
-set high = {high}
-repeat {steps}
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  alterparam vfirst = $middle
-  reset
-  run
-  meas tran v_end find v(out) at=7.9n > /dev/null
-  if v_end gt $trip
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-let threshold_low = $low
+""" + bisection("v_end", "v(out) at=7.9n") + """let threshold_low = $low
 let threshold_high = $high
 print threshold_low threshold_high
 let threshold = ($low + $high)/2
@@ -643,22 +653,7 @@ ccmp cmp 0 5f
 save v(cmp)
 let trip = supply/2
 set trip = $&trip
-set low = {low}
-set high = {high}
-repeat {steps}
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  alterparam vfirst = $middle
-  reset
-  run
-  meas tran decided find v(cmp) at=15.9n > /dev/null
-  if decided gt $trip
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-let core_low = $low
+""" + bisection("decided", "v(cmp) at=15.9n") + """let core_low = $low
 let core_high = $high
 print core_low core_high
 .endc
