@@ -1,5 +1,6 @@
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model
@@ -28,12 +29,16 @@ def transistors(settings, root):
     return printed, [item["vin"] for item in results]
 
 
-def model_codes(settings, root, inputs):
-    """The same inputs converted by the nominal model at the corner, with the comparator's threshold in the core."""
+def model_setup(settings):
+    """The nominal model's values at the corner, with the comparator's threshold in the core."""
     threshold = model.core_threshold(settings["folder"], settings["header"], settings["netlist"])
-    values, parameters = model.model_parameters(settings, mismatch=False, threshold=threshold)
-    _, codes = model.run_model(settings["folder"], root, values, inputs)
-    return [int(code) for code in codes], parameters
+    return model.model_parameters(settings, mismatch=False, threshold=threshold)
+
+
+def model_codes(root, folder, values, inputs):
+    """The same inputs converted by the nominal model."""
+    _, codes = model.run_model(folder, root, values, inputs)
+    return [int(code) for code in codes]
 
 
 # CODE TABLE
@@ -73,7 +78,11 @@ def main(arguments=()):
         settings = model.environment()
 
         # TRANSISTORS
-        printed, sampled = transistors(settings, root)
+        # The model's own runs go beside the four decks, since adc_dc is CI's longest bench.
+        with ThreadPoolExecutor(1) as pool:
+            setup = pool.submit(model_setup, settings)
+            printed, sampled = transistors(settings, root)
+            values, parameters = setup.result()
         vref = settings["vref"]
         inputs = [(code + 0.5) * vref / 256 for code in write_adc_decks.CODES]
         for level, wanted in zip(sampled, inputs):
@@ -81,7 +90,7 @@ def main(arguments=()):
                 raise MeasurementError(f"the transistors sampled {level:.6g} V where the model takes {wanted:.6g} V")
 
         # MODEL
-        codes, parameters = model_codes(settings, root, inputs)
+        codes = model_codes(root, settings["folder"], values, inputs)
     except (MeasurementError, OSError) as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1
