@@ -558,11 +558,11 @@ xdac vs vref vcm sample rst d7 d6 d5 d4 d3 d2 d1 d0 top ref vdd 0 dac
 
 
 def tracking_deck(header, netlist, vref):
-    lines = []
+    # One sweep rather than an operating point a level, since each step starts from the last.
+    lines = [f"dc vin_source 0 {vref:.6g} {vref / (TRACK_LEVELS - 1):.6g}"]
     for index in range(TRACK_LEVELS):
-        lines += [f"alter vin_source dc = {vref * index / (TRACK_LEVELS - 1):.6g}", "op",
-                  f"let level_{index} = v(vin_source)", f"let current_{index} = -i(vin_source)"]
-        lines += [f"let {plate}_{index} = v(xdac.{plate})" for plate in SAMPLED]
+        lines += [f"let level_{index} = v(vin_source)[{index}]", f"let current_{index} = -i(vin_source)[{index}]"]
+        lines += [f"let {plate}_{index} = v(xdac.{plate})[{index}]" for plate in SAMPLED]
         lines.append("print " + " ".join([f"level_{index}", f"current_{index}"] +
                                          [f"{plate}_{index}" for plate in SAMPLED]))
     return TRACKING_DECK.format(header=header, netlist=netlist, resistance=SOURCE_RESISTANCE, levels="\n".join(lines))

@@ -320,8 +320,8 @@ def test_tracking_deck_holds_the_tracking_state():
     deck = model.tracking_deck("header.spice", "cells.spice", 1.0)
     assert "vsample sample 0 {vdd}" in deck and "vrst rst 0 {vdd}" in deck
     assert "rin vin_source vin 1000" in deck
-    assert "alter vin_source dc = 0\n" in deck and "alter vin_source dc = 1\n" in deck
-    assert deck.count("\nop\n") == model.TRACK_LEVELS
+    assert "\ndc vin_source 0 1 0.125\n" in deck
+    assert "let level_8 = v(vin_source)[8]" in deck and "let current_0 = -i(vin_source)[0]" in deck
     assert "print level_8 current_8 bm3_8 bm2_8 bm1_8 bm0_8 bs_8" in deck
 
 
