@@ -978,3 +978,14 @@ trials 224 and 16      tracking     -0.294 at 224, -0.227 at 16         build/ru
 =====================  ===========  ==================================  =====================
 
 Each passed its operating point without the warning and decided every residue in agreement with its threshold. The start moved the thresholds by under 1 uV and left the transition levels unchanged (0.93799 V at trial 240 and 0.06269 V at trial 16), so it moves no figure of core_thresholds. The three staircases of core_thresholds are reordered so that the second starts at trial 240, and tests check that a staircase starts at a high trial and that every staircase starts tracking. The reordering changes which conversion comes before trial 16's, so the CI run gives the figures of the three staircases as they now run. The whole bench was not run.
+
+CI time with the new runs
+-------------------------
+
+The noiseless nominal model (700 hits a code), the in-core threshold bench in adc_dc and core_thresholds, and the tracking run in every model sample added about 14 CPU-minutes to CI. The first `.ci/run` with them (commit "Take the notes of the reference network, the noiseless model and the staircase's start into the design notes") took 28 min 40 s, and a second on the next code commit, whose decks were byte for byte the same, took 30 min 5 s. Three changes followed, each giving the same figures:
+
+- adc_dc runs the nominal model's setup (the in-core threshold and the parameter runs) beside its four decks rather than after them. The third run took 31 min 36 s, since the extra thread lands in the busiest part of CI.
+- The tracking run sweeps its nine input levels in one DC analysis. Each level starts from the last, so the run takes 1.6 s in place of 4.4 s on one free thread (typical, sample 5 of the CI run), with every printed figure the same, and model at fast_hot gave the same dnl_lsb and input current as before.
+- core_thresholds and its rows stand first among the project's own benches, so that signoff starts the staircases at about 965 s rather than 1250 s.
+
+The fourth run, on the final commit, took 30 min 45 s. signoff starts the benches in the order of the locked rows, eight at a time, so adc_power starts only after the 90 model samples, about 890 s into the spec checks, and its core run and two logic runs (about 750 s, the logic runs after the core run, whose comparator output they take) end the spec checks. The planted faults then take another 137 s. The wall time is therefore set by the samples' CPU time before adc_power and by adc_power's own length, and it moves by a minute or more with the machine's load. We have not shortened adc_power itself.

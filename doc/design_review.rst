@@ -182,7 +182,7 @@ The converter with its drawn DAC core, model, logic flow and datasheet was read 
 Review of the balanced core
 ---------------------------
 
-The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver and 10 pF of vref decoupling), its threshold benches, the merged adc_dc bench and the documents were read and probed after they landed. A DC set and six carries kept apart from the project were run at three corners. The plan item for the reference and ground network that followed was then reviewed against the specification, and its five findings are the last five lines below. Each finding was taken up in the next change. Figures in the last column come from the CI run named in the README (SIGNOFF PASS for both configurations, 28 min 40 s) unless the line names another run.
+The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver and 10 pF of vref decoupling), its threshold benches, the merged adc_dc bench and the documents were read and probed after they landed. A DC set and six carries kept apart from the project were run at three corners. The plan item for the reference and ground network that followed was then reviewed against the specification, and its five findings are the last five lines below. Each finding was taken up in the next change. Figures in the last column come from the CI run named in the README (SIGNOFF PASS for both configurations) unless the line names another run.
 
 .. list-table::
    :header-rows: 1
