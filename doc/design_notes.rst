@@ -982,7 +982,7 @@ Each passed its operating point without the warning and decided every residue in
 CI time with the new runs
 -------------------------
 
-The noiseless nominal model (700 hits a code), the in-core threshold bench in adc_dc and core_thresholds, and the tracking run in every model sample added about 14 CPU-minutes to CI. The first `.ci/run` with them (commit "Take the notes of the reference network, the noiseless model and the staircase's start into the design notes") took 28 min 40 s, and a second on the next code commit, whose decks were byte for byte the same, took 30 min 5 s. Three changes followed, each giving the same figures:
+The noiseless nominal model (700 hits a code), the in-core threshold bench in adc_dc and core_thresholds, and the tracking run in every model sample added CPU time to CI. The nominal model takes 62 s of one thread at typical in place of 15 s, and one in-core threshold bench about 55 s at fast_hot, each run six times in CI. The first `.ci/run` with them (commit "Take the notes of the reference network, the noiseless model and the staircase's start into the design notes") took 28 min 40 s, and a second on the next code commit, whose decks were byte for byte the same, took 30 min 5 s. Three changes followed, each giving the same figures:
 
 - adc_dc runs the nominal model's setup (the in-core threshold and the parameter runs) beside its four decks rather than after them. The third run took 31 min 36 s, since the extra thread lands in the busiest part of CI.
 - The tracking run sweeps its nine input levels in one DC analysis. Each level starts from the last, so the run takes 1.6 s in place of 4.4 s on one free thread (typical, sample 5 of the CI run), with every printed figure the same, and model at fast_hot gave the same dnl_lsb and input current as before.
