@@ -16,7 +16,7 @@ from ngspice_run import MeasurementError, run_deck
 CARRIES = (16, 32, 64, 128, 192, 240)   # trials that decide the major carries 15/16 to 239/240
 STATES = tuple(sorted(set(CARRIES) | set(thresholds.STATES)))
 # Three staircases of about equal length, run side by side, one ngspice thread each. The second
-# starts at trial 240, so that every run takes an operating point with vin near full scale.
+# starts at trial 240, so that one run takes its operating point with vin near full scale.
 GROUPS = ((128, 254), (240, 16), (32, 64, 192))
 MODEL_SPAN = 1.5        # LSB either side of each carry
 MODEL_STEP = 0.002      # LSB
