@@ -988,4 +988,4 @@ The noiseless nominal model (700 hits a code), the in-core threshold bench in ad
 - The tracking run sweeps its nine input levels in one DC analysis. Each level starts from the last, so the run takes 1.6 s in place of 4.4 s on one free thread (typical, sample 5 of the CI run), with every printed figure the same, and model at fast_hot gave the same dnl_lsb and input current as before.
 - core_thresholds and its rows stand first among the project's own benches, so that signoff starts the staircases at about 965 s rather than 1250 s.
 
-The fourth run, on the final commit, took 30 min 45 s. signoff starts the benches in the order of the locked rows, eight at a time, so adc_power starts only after the 90 model samples, about 890 s into the spec checks, and its core run and two logic runs (about 750 s, the logic runs after the core run, whose comparator output they take) end the spec checks. The planted faults then take another 137 s. The wall time is therefore set by the samples' CPU time before adc_power and by adc_power's own length, and it moves by a minute or more with the machine's load. We have not shortened adc_power itself.
+The fourth run took 30 min 45 s, and a fifth, on the final commit, whose only change to code was a comment, 32 min 25 s, with adc_power at 857 s. signoff starts the benches in the order of the locked rows, eight at a time, so adc_power starts only after the 90 model samples, about 890 to 905 s into the spec checks, and its core run and two logic runs (750 to 860 s, the logic runs after the core run, whose comparator output they take) end the spec checks. The planted faults then take another 137 to 143 s. The wall time is therefore set by the samples' CPU time before adc_power and by adc_power's own length, and it moves by a minute or more with the machine's load. We have not shortened adc_power itself.
