@@ -65,7 +65,7 @@ Pins
      - 1 MHz conversion clock
    * - en
      - input
-     - Asynchronous enable, active high. Low clears the logic and puts the analog blocks to sleep
+     - Asynchronous enable, active high. Low clears the logic and puts the analog blocks to sleep. The logic has no power-on reset, so en must be low until vdd is up
    * - dout[7:0]
      - output
      - Result of the last conversion, valid from the rising edge that raises done
@@ -101,6 +101,8 @@ A conversion takes ten clock cycles. The input is sampled at the falling clock e
 The sampled charge is set when rst falls. sample falls half a cycle later, so the charge injection of the input switch does not reach the top plate. vin must settle to within a quarter LSB while sample is high, which a source of 1 kOhm does at every corner.
 
 en is synchronised in two stages. After en rises, the first conversion tracks for six more cycles with vcm_fast high, so that vcm settles before the first sampling instant. That instant comes 8.5 to 9.5 us after en rises, depending on where en rises in the clock cycle, and the first done follows 8.5 us later, and it always carries a real result, never the cleared register. When en falls, every register is cleared at once, sample, clk_cmp and every plate driver go low and rst goes high, so top, ref and top_lsb are held at defined levels during sleep. A conversion cut short by en is lost and done does not rise for it.
+
+With en high while vdd comes up, the first done can carry a wrong code.
 
 Electrical characteristics
 --------------------------
@@ -256,7 +258,7 @@ Every figure below comes from the CI run of the commit named in the README's res
      - ohm
      - drawn DAC core (ref_paths), kit's high-end values
 
-The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). While it tracks, the off plate drivers of the five sampled plates leak into the bus, so the input draws the current in the table above, which changes sign across the range. At fast_hot it leaves the plates up to 51 uV from a 1 kOhm source (0.013 LSB), mostly across the sample switch, and the model samples vin less that drop. The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's input-referred noise is an estimate from small-signal noise analyses, because ngspice has no periodic noise analysis and its devices make no noise in a transient. Each input pair is held halfway through its integration with the clock high, its noise referred to the input is integrated from 100 kHz to 1/(2T), where T is the time from the clock edge to its intermediate nodes at mid-supply, and the worse pair is taken. The second stage is held at the release point, where the first stage's nodes pass mid-supply, and its noise referred to a release device's gate is integrated up to 1/(2T2), where T2 runs from the release point until the latch nodes reach mid-supply. The first stage's gain to the release point, about 5, is measured in the same run from two decisions a quarter LSB either side of the threshold and refers the second stage to the input. The two stages add in power. cmp_noise runs this deck with nominal devices (the comparator noise row above). The model runs the same deck for each of its mismatch samples and adds the sample's own estimate to each decision, so the SNDR rows use that per-sample figure, which lies within a few percent of cmp_noise at each corner.
+The input is sampled on 16 units of cap_cmim, 0.74 pF by the kit's capacitor law, plus the bottom-plate bus and the switches. It must be driven from 1 kOhm or less. Behind 1 kOhm the bus settled to within 0.02 LSB in the tracking time in dac_transfer, run once at each corner crossing (see the README). While it tracks, the off plate drivers of the five sampled plates leak into the bus, so the input draws the current in the table above, which changes sign across the range. At fast_hot it leaves the plates up to 51 uV from a 1 kOhm source (0.013 LSB), mostly across the sample switch, and the model samples vin less that drop. The reference supplies the plate charge of the array and the vcm_gen divider, which together draw the average current above, in pulses at each trial. The comparator's offset is not trimmed and moves the whole transfer, which is the offset row above. The comparator's input-referred noise is an estimate from small-signal noise analyses, because ngspice has no periodic noise analysis and its devices make no noise in a transient. Each input pair is held halfway through its integration with the clock high, its noise referred to the input is integrated from 100 kHz to 1/(2T), where T is the time from the clock edge to its intermediate nodes at mid-supply, and the worse pair is taken. At slow_cold the PMOS pair's nodes reach mid-supply only after the comparator has decided, so this estimate leaves out part of that pair's noise there. The second stage is held at the release point, where the first stage's nodes pass mid-supply, and its noise referred to a release device's gate is integrated up to 1/(2T2), where T2 runs from the release point until the latch nodes reach mid-supply. The first stage's gain to the release point, about 5, is measured in the same run from two decisions a quarter LSB either side of the threshold and refers the second stage to the input. The two stages add in power. cmp_noise runs this deck with nominal devices (the comparator noise row above). The model runs the same deck for each of its mismatch samples and adds the sample's own estimate to each decision, so the SNDR rows use that per-sample figure, which lies within a few percent of cmp_noise at each corner.
 
 The DAC core measures 210.0 um by 182.5 um (38,322 um2). vref is strapped on topmetal1 along every switch row and vss likewise, and 10 pF of decoupling in 2 um fingers sits beside the middle and bottom rows, so the reference pin reaches every plate driver through at most 4 ohm. The logic, placed and routed by the PDK's stock OpenROAD flow, holds 160 cells on a die 122 um square, with no routing violation, setup slack of 97.4 and 98.7 ns and hold slack of 0.41 and 0.14 ns at the slow and the fast Liberty corner with a 5% derate.
 

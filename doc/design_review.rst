@@ -230,3 +230,17 @@ The balanced core (mirrored top switch, shielded rst pair, 8 um plate up-driver 
    * - A 10 ohm path bound held only in the design notes leaves CI blind to a later drawing that brings 100 ohm back.
      - The layout script prints its worst vref and vss path resistance, held at 10 ohm by rows of the project's own.
      - vref_path and vss_path in CI (the bench ref_paths, seconds of CPU).
+
+Reading of the datasheet
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Failing case
+     - Fix
+     - Run that covers it
+   * - en high while vdd rises can give a wrong first code. At slow_cold the noise estimate integrates the PMOS pair past the decision.
+     - The datasheet states both, and the deck's comment says what it does.
+     - Reading.

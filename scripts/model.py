@@ -392,9 +392,11 @@ let decide_fall_ns = t_fall*1e9
 print decide_rise_ns decide_fall_ns
 
 * INTEGRATION TIME
-* From the clk edge to each pair's intermediate nodes at mid-supply. A pair whose nodes do not
-* get there before the decision ends its integration (at slow_cold the PMOS pair at 0.5 V)
-* integrates until the decision instead.
+* From the clk edge to each pair's intermediate nodes at mid-supply, wherever they get there in
+* the clk-high window (3 to 10 ns), also after the decision. At slow_cold the PMOS pair's nodes
+* reach mid-supply only after the comparator has decided, so this estimate leaves out part of
+* that pair's noise there. A pair whose nodes do not reach mid-supply in the window integrates
+* until the decision.
 let t_fp = t_rise
 let t_fn = t_rise
 let t_gp = t_rise

@@ -44,7 +44,7 @@ The figures below come from one `.ci/run` in a clean clone with an empty HOME, a
 | Total power at 100 kS/s (power_typical) | at most 5 uW | 2.29 uW | | | transistors, extracted DAC core |
 | Sleep current of the analog blocks (sleep_current) | at most 1 uA | | | 0.333 uA | transistors, extracted DAC core |
 | Comparator offset before trim, sigma of 30 (comparator_offset_sigma) | reported | 3.4 mV | 4.0 mV | 3.7 mV | schematic comparator |
-| Comparator noise, estimate from .noise with the second stage (comparator_noise) | reported | 425 uV | 276 uV | 556 uV | schematic comparator |
+| Comparator noise, estimate from .noise with the second stage (comparator_noise). At slow_cold the PMOS pair's nodes reach mid-supply only after the comparator has decided, so this estimate leaves out part of that pair's noise there. | reported | 425 uV | 276 uV | 556 uV | schematic comparator |
 | Logic testbench failures and conversions checked (logic_failures, logic_checked) | 0, at least 256 | 0, 506 | | | model and RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL and gate-level netlist |
 | Routing violations (flow_route) | 0 | 0 | | | stock flow |
