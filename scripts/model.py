@@ -393,10 +393,8 @@ print decide_rise_ns decide_fall_ns
 
 * INTEGRATION TIME
 * From the clk edge to each pair's intermediate nodes at mid-supply, wherever they get there in
-* the clk-high window (3 to 10 ns), also after the decision. At slow_cold the PMOS pair's nodes
-* reach mid-supply only after the comparator has decided, so this estimate leaves out part of
-* that pair's noise there. A pair whose nodes do not reach mid-supply in the window integrates
-* until the decision.
+* the clk-high window (3 to 10 ns), after the decision too (the PMOS pair at slow_cold). A pair
+* whose nodes do not reach mid-supply in the window integrates until the decision.
 let t_fp = t_rise
 let t_fn = t_rise
 let t_gp = t_rise
