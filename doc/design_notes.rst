@@ -834,6 +834,9 @@ Driver stack against the slot's own stub
 Too few cuts in narrow stacks
   With the wider spacing of large via arrays used everywhere, the 0.7 um source strip held one via column, and a decoupling strip of 0.21 um one column of 8 cuts, which gave 11.3 ohm from the pin to a strip at the high end. Arrays with three or fewer rows or columns now keep the normal spacing, and the decoupling strips are 1.2 um wide with three columns.
 
+TopVia2 beyond the end of a vss strap
+  The last vss join is a 4 um topmetal2 line at x = 149 um, and the middle row's vss strap ended at x = 150.1 um, so two of the join's topvia2 cuts there lay 0.26 um beyond TopMetal1. The kit deck's TV2.c measures the enclosure only from a cut's edges inside TopMetal1, so signoff's drc passed it. Every vss strap now reaches under the whole of the last join (x = 151.0 um), a join puts its cuts only where its line and a strap overlap, and scripts/layout_rules.py counts every cut that does not lie wholly inside both of its metals.
+
 Cr's plate line through the decoupling
   The reference plate's line rose on metal5 at x = 162.7 um, through the place where the middle row's decoupling stacks need metal5. It now steps left on metal4 in the gap above the bottom row and rises at x = 151.5 um.
 

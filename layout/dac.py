@@ -673,14 +673,19 @@ LEFT_STACKS = (1.0, 5.0)    # rail stacks at the rows' left ends, from each row'
 
 
 def reference_network(core, row_ends, decaps):
-    rows = []
+    vref_straps, vss_straps = [], []
     for index, (first, plate_start, end) in enumerate(row_ends):
         y = -index * (ROW_HEIGHT + 2.0)
         vref_end = decaps[index][0] + 0.5 if index in decaps else end + 0.5
-        # the vss strap keeps topmetal1's space from the decoupling's plate
-        vss_end = min(end + 0.1, decaps[index][0] - 2.0) if index in decaps else end + 0.1
-        core.box("topmetal1", plate_start + STRAP_REACH, y + VREF_STRAP[0], vref_end, y + VREF_STRAP[1], "vref")
-        core.box("topmetal1", -5.5, y + VSS_STRAP[0], vss_end, y + VSS_STRAP[1], "vss")
+        # the vss strap reaches under the whole of the last join, and keeps topmetal1's space
+        # from the decoupling's plate
+        vss_end = max(end + 0.1, VSS_JOINS[-1] + JOIN_WIDTH / 2)
+        if index in decaps:
+            vss_end = min(vss_end, decaps[index][0] - 2.0)
+        vref_straps.append((plate_start + STRAP_REACH, y + VREF_STRAP[0], vref_end, y + VREF_STRAP[1]))
+        vss_straps.append((-5.5, y + VSS_STRAP[0], vss_end, y + VSS_STRAP[1]))
+        core.box("topmetal1", *vref_straps[-1], "vref")
+        core.box("topmetal1", *vss_straps[-1], "vss")
         if index in decaps:
             left, right, top = decaps[index]
             core.box("topmetal1", left, y + DECAP_PLATE_Y, right, y + max(VREF_STRAP[1], top + 0.5), "vref")
@@ -690,27 +695,29 @@ def reference_network(core, row_ends, decaps):
         core.box("metal1", low, y + RAIL_STACK_Y[0], high, y + VSS_RAIL[1])
         core.via_stack("vss", low, y + RAIL_STACK_Y[0], high, y + VSS_RAIL[1], "metal1", "topmetal1",
                        point=((low + high) / 2, y + sum(VSS_RAIL) / 2))
-        rows.append(y)
 
     # JOINS
     for x in VSS_JOINS:
-        crossings = [(y + VSS_STRAP[0], y + VSS_STRAP[1]) for y in rows]
-        join(core, "vss", x, crossings)
-    join(core, "vref", VREF_SPINE, [(y + VREF_STRAP[0], y + VREF_STRAP[1]) for y in rows])
-    pin_y = rows[1] + sum(VREF_STRAP) / 2
+        join(core, "vss", x, vss_straps)
+    join(core, "vref", VREF_SPINE, vref_straps)
+    pin_y = (vref_straps[1][1] + vref_straps[1][3]) / 2
     core.label("topmetal2", "vref", VREF_SPINE, pin_y)
     core.terminal("pin", "vref", "topmetal2", VREF_SPINE, pin_y)
 
 
-def join(core, net, x, crossings):
-    """A topmetal2 line across the rows with a topvia2 array onto each of its net's straps."""
-    low, high = min(c[0] for c in crossings), max(c[1] for c in crossings)
+def join(core, net, x, straps):
+    """A topmetal2 line across the rows with a topvia2 array onto each of its net's straps.
+
+    The cuts fill the overlap of the line and a strap, so that both metals enclose them.
+    """
+    low, high = min(strap[1] for strap in straps), max(strap[3] for strap in straps)
     core.vline("topmetal2", x, low, high, JOIN_WIDTH, net=net)
-    for bottom, top in crossings:
-        box = (x - JOIN_WIDTH / 2, bottom, x + JOIN_WIDTH / 2, top)
+    for left, bottom, right, top in straps:
+        box = (max(left, x - JOIN_WIDTH / 2), bottom, min(right, x + JOIN_WIDTH / 2), top)
         count = core.cuts("topvia2", *box)
         assert count, (net, x, bottom)
-        core.network.stack(net, x, (bottom + top) / 2, "topmetal1", "topmetal2", [("topvia2", count)])
+        core.network.stack(net, (box[0] + box[2]) / 2, (bottom + top) / 2, "topmetal1", "topmetal2",
+                           [("topvia2", count)])
 
 
 def draw():

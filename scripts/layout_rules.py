@@ -13,12 +13,19 @@ NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
+VIA1 = (19, 0)
 IND = (27, 0)
+VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
 METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
 # RULES (um)
@@ -32,6 +39,14 @@ WIDE_SPACE_RULES = [  # name, layer, width above, run above, space
     *[(f"M{n}.f", layer, 10.0, 10.0, 0.60) for n, layer in
       zip(range(2, 6), (METAL2, METAL3, METAL4, METAL5))],
     ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
+]
+CUT_RULES = [  # name, cut, metal: the kit's enclosure rules, each of a cut by one of its metals
+    ("V1.c", "Via1", VIA1, "Metal1", METAL1), ("M2.c", "Via1", VIA1, "Metal2", METAL2),
+    ("V2.c", "Via2", VIA2, "Metal2", METAL2), ("M3.c", "Via2", VIA2, "Metal3", METAL3),
+    ("V3.c", "Via3", VIA3, "Metal3", METAL3), ("M4.c", "Via3", VIA3, "Metal4", METAL4),
+    ("V4.c", "Via4", VIA4, "Metal4", METAL4), ("M5.c", "Via4", VIA4, "Metal5", METAL5),
+    ("TV1.c", "TopVia1", TOPVIA1, "Metal5", METAL5), ("TV1.d", "TopVia1", TOPVIA1, "TopMetal1", TOPMETAL1),
+    ("TV2.c", "TopVia2", TOPVIA2, "TopMetal1", TOPMETAL1), ("TV2.d", "TopVia2", TOPVIA2, "TopMetal2", TOPMETAL2),
 ]
 PLACES_SHOWN = 5
 
@@ -133,6 +148,21 @@ def wide_space(chip):
     return places
 
 
+# CUTS INSIDE THEIR METALS
+# The kit deck measures a cut's enclosure from the cut's edges that lie inside its metal, so a cut
+# that crosses the metal's edge, or lies beside it, is not reported there. Here every cut must lie
+# wholly inside both of its metals.
+def cuts_outside(chip):
+    places = []
+    for name, cut_name, cut, metal_name, metal in CUT_RULES:
+        metal_region = chip.region(metal)
+        for shape in chip.region(cut).not_inside(metal_region).each():
+            outside = (db.Region(shape) - metal_region).area() * chip.dbu ** 2
+            places.append((outside, f"{name}  {cut_name} cut at {chip.at(shape.bbox())} lies "
+                                    f"{outside:.3f} um2 outside {metal_name}"))
+    return places
+
+
 def report(name, places):
     print(f"{name} = {len(places)}")
     for _, text in sorted(places, key=lambda place: -place[0])[:PLACES_SHOWN]:
@@ -140,7 +170,8 @@ def report(name, places):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS.")
+    parser = argparse.ArgumentParser(description="Measure LU.b, the wide-metal spacing rules and whether "
+                                                 "every via cut lies inside its metals, on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (required when the file has several)")
     args = parser.parse_args(argv)
@@ -151,13 +182,15 @@ def main(argv=None):
             raise LayoutError(f"{chip.cell.name}: no shapes on Metal1 {METAL1[0]}/{METAL1[1]}")
         latchup = lu_b(chip)
         spacing = wide_space(chip)
+        cuts = cuts_outside(chip)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
 
     report("lu_b_violations", latchup)
     report("wide_space_violations", spacing)
-    return 1 if latchup or spacing else 0
+    report("cuts_outside_metal", cuts)
+    return 1 if latchup or spacing or cuts else 0
 
 
 if __name__ == "__main__":

@@ -16,12 +16,16 @@ NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
+VIA1 = (19, 0)
 IND = (27, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
 
@@ -66,10 +70,16 @@ def counts(stdout):
     return int(lu_b.group(1)), int(wide.group(1))
 
 
+def cut_count(stdout):
+    found = re.search(r"^cuts_outside_metal = (\d+)$", stdout, re.M)
+    assert found, stdout
+    return int(found.group(1))
+
+
 def check(tmp_path, shapes, base=True):
     code, stdout, stderr = run(write_gds(tmp_path / "test.gds", shapes, base))
     lu_b, wide = counts(stdout)
-    assert code == (1 if lu_b or wide else 0), stdout + stderr
+    assert code == (1 if lu_b or wide or cut_count(stdout) else 0), stdout + stderr
     return lu_b, wide, stdout
 
 
@@ -189,11 +199,52 @@ def test_topmetal2_inductor_exempt(tmp_path):
     assert check(tmp_path, shapes)[1] == 0
 
 
+# CUTS INSIDE THEIR METALS
+def via(cut, size, lower, upper, x=0.0, y=0.0, lower_at=None, upper_at=None, enclosure=0.5):
+    """A cut at (x, y) with its pads centred on lower_at and upper_at (the cut's centre by default)."""
+    shapes = [(cut, (x, y, x + size, y + size))]
+    for layer, at in ((lower, lower_at), (upper, upper_at)):
+        if layer is not None:
+            cx, cy = at or (x + size / 2, y + size / 2)
+            half = size / 2 + enclosure
+            shapes.append((layer, (cx - half, cy - half, cx + half, cy + half)))
+    return shapes
+
+
+def test_cut_inside_passes(tmp_path):
+    shapes = via(TOPVIA2, 0.9, TOPMETAL1, TOPMETAL2) + via(VIA1, 0.19, METAL1, METAL2, x=5, enclosure=0.05)
+    _, _, stdout = check(tmp_path, shapes)
+    assert cut_count(stdout) == 0
+
+
+@pytest.mark.parametrize("shift, expected", [(0.5, 0), (0.6, 1), (1.4, 1), (3.0, 1)],
+                         ids=["at the edge", "across the edge", "beside the edge", "far beside"])
+def test_topvia2_across_topmetal1(tmp_path, shift, expected):
+    shapes = via(TOPVIA2, 0.9, TOPMETAL1, TOPMETAL2, lower_at=(0.45 - shift, 0.45))
+    _, _, stdout = check(tmp_path, shapes)
+    assert cut_count(stdout) == expected
+    assert stdout.count("TV2.c  TopVia2 cut at (0.450, 0.450) um") == expected
+    assert "TV2.d" not in stdout
+
+
+def test_cut_outside_both_metals_counts_twice(tmp_path):
+    shapes = via(TOPVIA1, 0.42, METAL5, TOPMETAL1, upper_at=(5, 5), lower_at=(-5, -5))
+    _, _, stdout = check(tmp_path, shapes)
+    assert cut_count(stdout) == 2
+    assert "TV1.c  TopVia1" in stdout and "TV1.d  TopVia1" in stdout
+    assert "lies 0.176 um2 outside Metal5" in stdout
+
+
+def test_cut_without_upper_metal(tmp_path):
+    _, _, stdout = check(tmp_path, via(VIA1, 0.19, METAL1, None))
+    assert cut_count(stdout) == 1 and "M2.c  Via1" in stdout
+
+
 # INPUT
 def test_stdcell_passes():
     stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     code, stdout, _ = run(stdcell, "--top", "sg13g2_inv_1")
-    assert code == 0 and counts(stdout) == (0, 0)
+    assert code == 0 and counts(stdout) == (0, 0) and cut_count(stdout) == 0
 
 
 def test_missing_file(tmp_path):

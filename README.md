@@ -98,7 +98,7 @@ The DAC core is drawn by layout/dac.py, a klayout.db script that places the kit'
 - The vref decoupling sits right of the middle row (eight PMOS of 9 fingers) and right of the bottom row (two PMOS of 12 fingers), every finger 4.2 um wide and 2 um long, with wells, sources and drains on vref and gates on vss. The devices face each other in pairs of rows whose gates meet on a vss bus in the gap between them. Every source and drain strip rises through a via stack to a topmetal1 plate over the block that joins the row's vref strap, and n-well tie columns stand at both ends of every device.
 - The bridge is 5.725 um by 5.715 um, the size that scripts/bridge_size.py gives on the extraction, with no trim by hand. The script counts every capacitance from a bottom plate to top, ref and top_lsb, units and wiring alike, and the wiring between top_lsb and top.
 
-scripts/coupling_table.py sums the extraction's wiring from every net to top, ref and top_lsb; its table for this drawing is in doc/design_notes.rst. layout/dac.py records the vref and vss wires and via stacks that it draws, and `layout/dac.py OUT.gds --paths` prints the resistance of every path from the vref pin to an up-driver or a decoupling strip and from a reference-plate driver to a down-driver, at the typical and high-end sheet and via resistances of the kit's extraction deck (layout/resistance.py). The bench ref_paths holds the worst of each at 10 ohm. `make thresholds_paths CORNER=typical` runs core_thresholds on a copy of the extracted core with those networks added as resistors (scripts/path_netlist.py), outside CI. signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and `make check` runs it.
+scripts/coupling_table.py sums the extraction's wiring from every net to top, ref and top_lsb; its table for this drawing is in doc/design_notes.rst. layout/dac.py records the vref and vss wires and via stacks that it draws, and `layout/dac.py OUT.gds --paths` prints the resistance of every path from the vref pin to an up-driver or a decoupling strip and from a reference-plate driver to a down-driver, at the typical and high-end sheet and via resistances of the kit's extraction deck (layout/resistance.py). The bench ref_paths holds the worst of each at 10 ohm. `make thresholds_paths CORNER=typical` runs core_thresholds on a copy of the extracted core with those networks added as resistors (scripts/path_netlist.py), outside CI. signoff/dac.toml (kind analog) runs the kit's DRC and LVS on the drawn core, extracts its capacitance and holds the bridge error of the extraction to 0.05 LSB (dac_bridge). signoff/kolsar.toml simulates that extraction in place of the schematic in every bench. scripts/layout_rules.py measures the kit's rules LU.b and the wide-metal spacing rules on the GDS as well, and counts every via cut that does not lie wholly inside both of its metals, since the kit deck measures a cut's enclosure only from the cut's edges inside its metal; `make check` runs it.
 
 ## Model
 
