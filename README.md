@@ -29,7 +29,7 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Say once, in the datasheet and README, what the slow_cold noise estimate leaves out; the deck's comment gives only what its code does" (2026-12-26). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal. The nominal model runs without noise.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Keep every topvia2 cut of the vss joins inside TopMetal1, and count cuts outside their metals" (2026-12-26). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal. The nominal model runs without noise.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -158,7 +158,7 @@ The two logic runs go side by side, one ngspice thread each, after the core run.
 
 The crossings below were run on the DAC core before it was balanced, before the plate up-driver grew to 8 um, the core took its vref decoupling and its vref and vss straps, and with dac_kick and dac_decide at trtol=1 rather than with the step held through each decision. They have not been run again on the core as it is now, and the new benches (core_thresholds, lsb_dip) have not been run at the crossings.
 
-`make crossings` ran each block's shortest bench once at the crossings with the resized comparator, at the commit "Merge the comparator resized for its offset, and take the sndr and kick_decisions rows off the pending list" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). dac_kick and dac_decide were then run again at the commit of the results above, once their decks set trtol=1 (`signoff sim -j 3 signoff/crossings/kolsar.toml dac_kick dac_decide --corner ff_low_hot,slow_cold_bcs,fast_hot_wcs`), and their rows below are from that run. The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
+`make crossings` ran each block's shortest bench once at the crossings with the resized comparator, at the commit "Merge the comparator resized for its offset, and take the sndr and kick_decisions rows off the pending list" (`signoff sim signoff/crossings/kolsar.toml BENCH --corner C`, and signoff/crossings/dac.toml for dac_bridge). dac_kick and dac_decide were then run again at the commit "Record the operating point that failed at slow_cold", once their decks set trtol=1 (`signoff sim -j 3 signoff/crossings/kolsar.toml dac_kick dac_decide --corner ff_low_hot,slow_cold_bcs,fast_hot_wcs`), and their rows below are from that run. The crossings are ff at 1.08 V and 85 C with the passives at bcs (ff_low_hot), slow_cold with the passives at bcs (slow_cold_bcs) and fast_hot with the passives at wcs (fast_hot_wcs). The DAC core is its extraction.
 
 | Bench | ff_low_hot | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|
@@ -183,6 +183,6 @@ signoff's table labels every row of signoff/kolsar.toml as met or missed "on the
 
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 32 min 59 s of wall time on 8 cores (1979 s), against the 30 minutes that CI aims at. In signoff/kolsar.toml the spec checks took 1832 s and the planted faults 114 s, and signoff/dac.toml finished within that time. The three longest runs were adc_dc at slow_cold (939 s), adc_power at typical (925 s) and adc_dc at typical (894 s), each adc_dc four ngspice threads side by side with the nominal model's own runs beside them, and then adc_dc at fast_hot (851 s). Each wall time was read from the run folder's first and last file.
+`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 41 min 30 s of wall time on 8 cores (2490 s), against the 30 minutes that CI aims at. In signoff/kolsar.toml the spec checks took 2277 s and the planted faults 159 s, and signoff/dac.toml finished within that time. The four longest runs were adc_dc at slow_cold (1201 s), at typical (1151 s) and at fast_hot (1113 s), each four ngspice threads side by side with the nominal model's own runs beside them, and adc_power at typical (1085 s). Each wall time was read from the run folder's first and last file.
 
-signoff starts the benches in the order of the locked rows, eight at a time, so adc_power waits behind the 90 model samples of dnl, inl and sndr and starts about 900 s into the spec checks. Its core run and then its two logic runs take 750 to 925 s, and that is the end of the spec checks. Five runs of `.ci/run` on the redrawn reference network gave the same figures in 28 min 40 s, 30 min 5 s, 31 min 36 s, 30 min 45 s and 32 min 25 s, and two on the datasheet change after it, which touched only comments and documents, gave them again in 34 min 0 s and 32 min 59 s. The spread is the machine's load, which reaches 17 to 23 threads on 8 cores while adc_dc and adc_wake run.
+signoff starts the benches in the order of the locked rows, eight at a time, so adc_power waits behind the 90 model samples of dnl, inl and sndr and starts 900 to 1190 s into the spec checks. Its core run and then its two logic runs take 750 to 1085 s, and that is the end of the spec checks. Five runs of `.ci/run` on the redrawn reference network gave the same figures in 28 min 40 s, 30 min 5 s, 31 min 36 s, 30 min 45 s and 32 min 25 s, and two on the datasheet change after it, which touched only comments and documents, gave them again in 34 min 0 s and 32 min 59 s. The spread of these seven is the machine's load, which reaches 17 to 23 threads on 8 cores while adc_dc and adc_wake run. The run on the topvia2 fix, which moved one strap end of the drawing by 0.9 um, gave the same figures in 41 min 30 s on the machine of a new session, where the four longest runs each took 17 to 31% longer than in the 32 min 59 s run; the load of that run was not recorded.
