@@ -1,6 +1,7 @@
 import argparse
 import atexit
 import json
+import math
 import os
 import shutil
 import sys
@@ -114,7 +115,8 @@ class Sheet:
         size, space, array_space, margin = CUT_ARRAYS[cut]
 
         def fit(space):
-            return [max(0, int((high - low - 2 * margin - size) / (size + space) + 1e-6) + 1)
+            # floor, not int: a box too small for one cut gets none, not one that sticks out
+            return [max(0, math.floor((high - low - 2 * margin - size) / (size + space) + 1e-6) + 1)
                     for low, high in ((x0, x1), (y0, y1))]
         counts = fit(space)
         if min(counts) > 3:

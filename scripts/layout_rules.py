@@ -40,7 +40,7 @@ WIDE_SPACE_RULES = [  # name, layer, width above, run above, space
       zip(range(2, 6), (METAL2, METAL3, METAL4, METAL5))],
     ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
 ]
-CUT_RULES = [  # name, cut, metal: the kit's enclosure rules, each of a cut by one of its metals
+CUT_RULES = [  # kit rule, cut and its layer, metal and its layer: each rule encloses a cut by one metal
     ("V1.c", "Via1", VIA1, "Metal1", METAL1), ("M2.c", "Via1", VIA1, "Metal2", METAL2),
     ("V2.c", "Via2", VIA2, "Metal2", METAL2), ("M3.c", "Via2", VIA2, "Metal3", METAL3),
     ("V3.c", "Via3", VIA3, "Metal3", METAL3), ("M4.c", "Via3", VIA3, "Metal4", METAL4),
