@@ -270,7 +270,7 @@ No row is open, and signoff/pending is empty. The stretch row for SNDR, which ga
 Design budgets
 --------------
 
-We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit. Where the CI run of the README's results (the commit "Keep every topvia2 cut of the vss joins inside TopMetal1, and count cuts outside their metals") misses a budget, the line gives that run's figure. Each of these misses is within the limit of its row.
+We split each row of the specification into block budgets before the circuits were drawn. The docs cite these where a figure is held against a budget rather than a limit. Where the CI run of the README's results (the commit "Place no topvia2 or via cut in a box too small to hold one") misses a budget, the line gives that run's figure. Each of these misses is within the limit of its row.
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,7 @@ KOLSAR is an 8-bit successive-approximation ADC macro for IHP SG13G2, built in s
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Keep every topvia2 cut of the vss joins inside TopMetal1, and count cuts outside their metals" (2026-12-26). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal. The nominal model runs without noise.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, at the commit "Place no topvia2 or via cut in a box too small to hold one" (2026-12-26). Only the DAC core is extracted: every transistor bench simulates its capacitance-only extraction from the drawn layout, while the comparator, sample switch, vcm_gen and the logic's kit buffers are schematics. The model takes its capacitors from the same extraction, and its rows are the worst of 30 fixed-seed mismatch samples at each corner unless a row says nominal. The nominal model runs without noise.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -183,6 +183,6 @@ signoff's table labels every row of signoff/kolsar.toml as met or missed "on the
 
 ## CI
 
-`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 41 min 30 s of wall time on 8 cores (2490 s), against the 30 minutes that CI aims at. In signoff/kolsar.toml the spec checks took 2277 s and the planted faults 159 s, and signoff/dac.toml finished within that time. The four longest runs were adc_dc at slow_cold (1201 s), at typical (1151 s) and at fast_hot (1113 s), each four ngspice threads side by side with the nominal model's own runs beside them, and adc_power at typical (1085 s). Each wall time was read from the run folder's first and last file.
+`.ci/run` installs Debian's python3-venv and make, checks that signoff, ngspice, Icarus Verilog, Yosys and OpenROAD are there, and runs `make check`, which makes the virtual environment from requirements.txt (numpy, pytest, klayout, matplotlib), builds everything, runs `make test` and the rule script, and runs the two sign-off configurations side by side. The run of the results above took 47 min 34 s of wall time on 8 cores (2854 s), against the 30 minutes that CI aims at, so CI misses that aim. In signoff/kolsar.toml the spec checks took 2630 s and the planted faults 178 s, and signoff/dac.toml finished within that time. The three longest runs were adc_dc at slow_cold (1343 s), adc_power at typical (1322 s) and adc_dc at typical (1271 s), each adc_dc four ngspice threads side by side with the nominal model's own runs beside them, and then adc_dc at fast_hot (1226 s). Each wall time was read from the run folder's first and last file.
 
-signoff starts the benches in the order of the locked rows, eight at a time, so adc_power waits behind the 90 model samples of dnl, inl and sndr and starts 900 to 1190 s into the spec checks. Its core run and then its two logic runs take 750 to 1085 s, and that is the end of the spec checks. Five runs of `.ci/run` on the redrawn reference network gave the same figures in 28 min 40 s, 30 min 5 s, 31 min 36 s, 30 min 45 s and 32 min 25 s, and two on the datasheet change after it, which touched only comments and documents, gave them again in 34 min 0 s and 32 min 59 s. The spread of these seven is the machine's load, which reaches 17 to 23 threads on 8 cores while adc_dc and adc_wake run. The run on the topvia2 fix, which moved one strap end of the drawing by 0.9 um, gave the same figures in 41 min 30 s on the machine of a new session, where the four longest runs each took 17 to 31% longer than in the 32 min 59 s run; the load of that run was not recorded.
+signoff starts the benches in the order of the locked rows, eight at a time, so adc_power waits behind the 90 model samples of dnl, inl and sndr and starts 900 to 1310 s into the spec checks. Its core run and then its two logic runs take 750 to 1322 s, and that is the end of the spec checks. Five runs of `.ci/run` on the redrawn reference network gave the same figures in 28 min 40 s, 30 min 5 s, 31 min 36 s, 30 min 45 s and 32 min 25 s, and two on the datasheet change after it, which touched only comments and documents, gave them again in 34 min 0 s and 32 min 59 s. The spread of these seven is the machine's load, which reaches 17 to 23 threads on 8 cores while adc_dc and adc_wake run. On the machine of a new session, the run on the topvia2 fix, which moved one strap end of the drawing by 0.9 um, gave the same figures in 41 min 30 s, and the run of the results above, whose change drew the same shapes, gave them again in 47 min 34 s. There the four longest runs each took 17 to 31% longer than in the 32 min 59 s run, and then 10 to 22% longer again; no other job of ours ran beside them, and the machine's load was not recorded.
